@@ -1,0 +1,32 @@
+* SUPPLY AND REFERENCE
+VSUPPLY SUPPLY 0 dc {vdd} pwl(0 {vdd_start} {ramp} {vdd})
+RSUPPLY SUPPLY VDD 1
+IREF VDD IREF dc 20u pwl(0 {iref_start} {ramp} 20u)
+
+* TRIM CODE
+VTRIM3 TRIM3_DRIVE 0 {trim3*vdd}
+VTRIM2 TRIM2_DRIVE 0 {trim2*vdd}
+VTRIM1 TRIM1_DRIVE 0 {trim1*vdd}
+VTRIM0 TRIM0_DRIVE 0 {trim0*vdd}
+RTRIM3 TRIM3_DRIVE TRIM3 1k
+RTRIM2 TRIM2_DRIVE TRIM2 1k
+RTRIM1 TRIM1_DRIVE TRIM1 1k
+RTRIM0 TRIM0_DRIVE TRIM0 1k
+
+* CALIBRATION LEVELS
+* 0.3 V common mode, where the injector's nfets pass both levels at every corner
+VCAL_H CAL_H_DRIVE 0 {0.3 + cal_step/2}
+VCAL_L CAL_L_DRIVE 0 {0.3 - cal_step/2}
+RCAL_H CAL_H_DRIVE CAL_H 1k
+RCAL_L CAL_L_DRIVE CAL_L 1k
+RTP TP_DRIVE TP 1k
+
+* STRIP
+CDET IN 0 {cdet}
+VSTRIP STRIP IN 0
+
+* SAMPLING SWITCH AND CELL
+* transmission gate held closed, then the 1 pF pipeline cell
+XSAMPLE_N OUT VDD CELL 0 sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSAMPLE_P CELL 0 OUT VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCELL CELL 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2

@@ -1,0 +1,30 @@
+KHASP start-up: VDD and IREF ramp from zero in 1 us
+.param cdet=10p
+.param trim3=1 trim2=0 trim1=0 trim0=0 cal_step=0
+.param ramp=1u vdd_start=0 iref_start=0
+.include ../spice/khasp_channel.spice
+.include khasp_fixture.spice
+
+XCHANNEL IN OUT IREF TRIM3 TRIM2 TRIM1 TRIM0 TP CAL_H CAL_L VDD 0 khasp_channel
+VTP TP_DRIVE 0 0
+ISTRIP 0 STRIP 0
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* The final values come from the operating point at full supply, solved on its own,
+* so a preamplifier still railed at the end of the record can never pass.
+op
+let vdd = v(vdd)
+let pre_out = v(xchannel.pre_out)
+let out = v(out)
+let in = v(in)
+let mfs_gate = v(xchannel.xshaper.gb)
+print vdd pre_out out in mfs_gate > final.txt
+
+save v(vdd) v(out) v(in) v(xchannel.pre_out) v(xchannel.xshaper.gb)
+tran 50n 300u 0 200n
+wrdata startup.txt v(vdd) v(out) v(in) v(xchannel.pre_out) v(xchannel.xshaper.gb)
+.endc
+.end

@@ -1,0 +1,106 @@
+Design review
+=============
+
+The plan of the channel was reviewed before any circuit was drawn, by reading the
+specification and the plan and working failing cases by hand. A second reading of the
+plan added two cases (S1 and S2). The table keeps every finding with its severity, the
+fix that went into the design, and the run that now covers it. Figures name the run
+that made them; "schematic" means the transistor netlists of the five blocks with
+estimated wire loads, run through ``signoff sim`` at the corner named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The bootstrapped Mfs gate took its DC level through an off device, so gmin and
+       junction leakage set tau_d and the node needed 0.1 s after power-up.
+     - serious
+     - A defined DC path from the replica gate: ten fully-on pfet_01v8_lvt devices in
+       series (6 to 13 MOhm over the corners, from a scratch operating-point run of the
+       chain alone).
+     - Pulse bench prints the Mfs gate less its replica, held by the project's row
+       ``mfs_gate_offset`` (within 10 mV); under 0.25 mV at all five corners. The
+       start-up bench ramps from zero.
+   * - R2
+     - VREF_SH made as IREF times a poly resistor left its window at ss_cold and ff_cold.
+     - serious
+     - VREF_SH = 0.34 VDD from 17 and 33 equal res_high_po segments, 10.9 pF MIM filter;
+       wide pfet_01v8_lvt follower.
+     - Linearity row at every corner, which prints the shaper output extremes; pulse
+       bench prints VREF_SH.
+   * - R3
+     - No port lay on either loop, so double injection could not open them.
+     - serious
+     - FB pins on the preamplifier and the shaper, joined to the summing nodes in
+       ``khasp_channel``; the loop bench builds its own top with probes there.
+     - ``preamp_phase_margin`` and ``shaper_phase_margin`` at 0 and 30 pF, every corner.
+   * - R4
+     - With the body on VSS, Mfp needed a gate above the supply.
+     - serious
+     - Mfp, Mfs and their replicas are nfet_01v8_lvt with the body on the source
+       (isolated p-well).
+     - Pulse bench prints VDD less each replica gate, held by the project's rows
+       ``replica_headroom_fp`` and ``replica_headroom_fs`` (at least 0.15 V).
+   * - R5
+     - Reference-device noise mirrored by about 30 into the fold sink.
+     - serious
+     - RC filters on the sink and load gates, and the cascode gate generators fed from
+       the filtered lines. The sink was also degenerated (see the design notes), because
+       its own channel noise matched the input device's.
+     - ``enc`` row at every corner, with the bias block in the .noise netlist.
+   * - R6
+     - Start-up slower than 100 us with a 5 MOhm Mfp, and a bench watching only OUT
+       passes falsely.
+     - serious
+     - Rf near 2 MOhm; the start-up bench reports the later of the preamplifier output
+       and OUT.
+     - ``startup`` row at every corner.
+   * - R7
+     - Peaking time over 25 ns at ss_hot.
+     - serious
+     - Nominal peaking set near 19.6 ns from the half-charge point.
+     - ``peaking_time`` row at every corner.
+   * - R8
+     - The gain chain gave 2.35 mV per 1,000 e, and a small Cinj lost more at cap low than
+       Cf, failing the calibration row at ff_hot.
+     - serious
+     - One MIM unit cell (5 um by 5 um) for Cinj, Cf, Cc, Cf2 and the bootstrap divider;
+       Cc and Cf2 set by simulation.
+     - ``gain`` and ``main_function`` rows at every corner.
+   * - R9
+     - Trim ends: code 0 left Mfs without current, code 15 pushed the replica gate above
+       its ceiling.
+     - moderate
+     - IFS is a base current plus binary branches, 0.5 to 1.44 times nominal.
+     - Trim sweep record (codes 0, 8 and 15 at tt and ss_cold): not built yet, listed in
+       signoff/pending.
+   * - R10
+     - Pile-up at high occupancy is invisible to a polynomial model.
+     - moderate
+     - The model will carry Mfp's large-signal current.
+     - Pile-up record of the model: not built yet, listed in signoff/pending.
+   * - R11
+     - CI time.
+     - moderate
+     - CPU time of each bench recorded in the design notes.
+     - The CI run's own time.
+   * - S1
+     - The start-up record ended at the limit, and a railed preamplifier read as
+       settled against the end of its own record.
+     - serious
+     - The record runs to 300 us and is judged against the operating point solved on
+       its own at full supply; the bench fails when that point has the preamplifier
+       output more than 5 mV from IN, or when either node is outside 1 mV at the end.
+     - ``startup`` row, and the project's row ``preamp_settle``.
+   * - S2
+     - The nfet DC path of the Mfs gate had no gate headroom at ss_cold.
+     - serious
+     - The DC path is a chain of pfet_01v8_lvt devices with their gates on VSS and the
+       n-well on the replica side, so it keeps about 1.2 V of gate drive at ss_cold.
+     - Project's row ``mfs_gate_offset`` at every corner.

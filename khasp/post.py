@@ -1,0 +1,174 @@
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from khasp import measure
+from khasp.measure import MeasureError, column, read_scalars, read_table
+
+STARTUP_TOLERANCE = 1e-3     # V, on the preamplifier output and OUT
+PREAMP_OFFSET_LIMIT = 5e-3   # V, preamplifier output against IN at the operating point
+
+
+def run_folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasureError("SIGNOFF_DIR is not set, so the bench's files cannot be found")
+    return Path(folder)
+
+
+def show(name, value):
+    if not math.isfinite(value):
+        raise MeasureError(f"{name} is {value!r}")
+    print(f"{name} = {value:.6g}")
+
+
+def signed_charge(folder):
+    electrons = read_scalars(folder / "charge.txt")["electrons"]
+    if electrons == 0:
+        raise MeasureError(f"{folder / 'charge.txt'}: charge is zero")
+    return electrons
+
+
+def pulse_of(table, node, electrons):
+    polarity = 1 if electrons > 0 else -1
+    return measure.pulse_figures(column(table, "time"), column(table, node),
+                                 column(table, "i(vstrip)"), polarity, abs(electrons))
+
+
+# BENCHES
+
+def pulse(folder):
+    electrons = signed_charge(folder)
+    figures = pulse_of(read_table(folder / "pulse.txt"), "v(out)", electrons)
+    for name in ("peak_mv", "peaking_ns", "spill_pct", "gain_mv_per_ke", "baseline_mv"):
+        show(name, figures[name])
+
+
+def linearity(folder):
+    listed = read_scalars(folder / "charges.txt")
+    runs = np.array([listed[f"electrons_{index}"] for index in range(len(listed))])
+    peaks_mv = []
+    shaper = {}
+    for index, electrons in enumerate(runs):
+        table = read_table(folder / f"linearity_{index}.txt")
+        figures = pulse_of(table, "v(out)", electrons)
+        peaks_mv.append(math.copysign(figures["peak_mv"], electrons))
+        shaper_out = column(table, "v(xchannel.sha_out)")
+        shaper[electrons] = (shaper_out.min(), shaper_out.max())
+
+    fit = measure.line_fit(runs / 1000, peaks_mv)
+    show("gain_mv_per_ke", fit["gain_mv_per_ke"])
+    show("error_pct", fit["error_pct"])
+    largest = np.abs(runs).max()
+    show("shaper_low_v", min(low for electrons, (low, _) in shaper.items() if abs(electrons) == largest))
+    show("shaper_high_v", max(high for electrons, (_, high) in shaper.items() if abs(electrons) == largest))
+
+
+def noise(folder):
+    electrons = signed_charge(folder)
+    total = read_scalars(folder / "noise_total.txt")["onoise_total"]
+    figures = pulse_of(read_table(folder / "pulse.txt"), "v(out)", electrons)
+    show("enc_e", measure.enc(total, figures["peak_mv"] * 1e-3, abs(electrons)))
+    show("onoise_uv", total * 1e6)
+
+
+LOOPS = {
+    # name: (return-side node, summing node, probe suffix)
+    "preamp": ("fb_pre", "in", "pre"),
+    "shaper": ("fb_sha", "sum", "sha"),
+}
+
+
+def loop_gain(folder, loop):
+    return_node, summing_node, probe = LOOPS[loop]
+    voltage = read_table(folder / f"loop_{loop}_v.txt")
+    current = read_table(folder / f"loop_{loop}_i.txt")
+    freq = column(voltage, "frequency")
+    if not np.array_equal(freq, column(current, "frequency")):
+        raise MeasureError(f"loop {loop}: the two injections were swept over different frequencies")
+
+    # Each ratio is the return side over the forward side
+    tv = -column(voltage, f"v({return_node})") / column(voltage, f"v({summing_node})")
+    ti = column(current, f"i(vreturn_{probe})") / column(current, f"i(vinject_{probe})")
+    return measure.phase_margin(freq, measure.middlebrook(tv, ti))
+
+
+def loop(folder):
+    for loop_name in LOOPS:
+        margin, crossover = loop_gain(folder, loop_name)
+        show(f"{loop_name}_pm_deg", margin)
+        show(f"{loop_name}_crossover_mhz", crossover * 1e-6)
+
+
+def startup(folder):
+    final = read_scalars(folder / "final.txt")
+    table = read_table(folder / "startup.txt")
+    time = column(table, "time")
+    supply = column(table, "v(vdd)")
+    target = final["vdd"]
+    reached = np.nonzero(supply >= 0.9 * target)[0]
+    if len(reached) == 0:
+        raise MeasureError(f"startup: VDD never reaches 90% of {target:g} V")
+    t0 = float(time[reached[0]])
+
+    if abs(final["pre_out"] - final["in"]) > PREAMP_OFFSET_LIMIT:
+        raise MeasureError(f"startup: operating point has the preamplifier output "
+                           f"{(final['pre_out'] - final['in']) * 1e3:.1f} mV from IN")
+    settle = [measure.settle_time(time, column(table, vector), final[node], STARTUP_TOLERANCE, t0)
+              for node, vector in (("pre_out", "v(xchannel.pre_out)"), ("out", "v(out)"))]
+    show("settle_us", max(settle) * 1e6)
+    show("preamp_settle_us", settle[0] * 1e6)
+    show("out_settle_us", settle[1] * 1e6)
+
+
+def power(folder):
+    setup = read_scalars(folder / "power_setup.txt")
+    table = read_table(folder / "power.txt")
+    time = column(table, "time")
+    supply_current = -column(table, "i(vsupply)")
+    mean_current = measure.mean_over(time, supply_current, setup["window_start"], setup["window_end"])
+    show("supply_ma", mean_current * 1e3)
+    show("power_mw", (setup["vdd"] * mean_current + setup["vdd"] * setup["iref"]) * 1e3)
+
+
+def calib(folder):
+    setup = read_scalars(folder / "calib_setup.txt")
+    table = read_table(folder / "calib.txt")
+    time = column(table, "time")
+    out = column(table, "v(out)")
+    for edge, polarity in (("rise", 1), ("fall", -1)):
+        t_edge = setup[f"t_{edge}"]
+        base = measure.baseline(time, out, t_edge)
+        window = time < t_edge + setup["window"]
+        _, magnitude = measure.peak(time[window], out[window], polarity, t_edge, base)
+        show("peak_mv", magnitude * 1e3)
+
+
+BENCHES = {
+    "pulse": pulse,
+    "linearity": linearity,
+    "noise": noise,
+    "loop": loop,
+    "startup": startup,
+    "power": power,
+    "calib": calib,
+}
+
+
+def main(argv):
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        print(f"usage: python3 -m khasp.post {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    try:
+        BENCHES[argv[0]](run_folder())
+    except MeasureError as error:
+        print(f"{argv[0]}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
