@@ -45,6 +45,15 @@ def _group_columns(names, path):
     return groups
 
 
+def _read_text(path):
+    try:
+        return path.read_text()
+    except FileNotFoundError:
+        raise MeasureError(f"{path}: file not found") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasureError(f"{path}: cannot read ({error})") from None
+
+
 def read_table(path):
     """Read a file written by ngspice wrdata with wr_singlescale and wr_vecnames set.
 
@@ -52,12 +61,7 @@ def read_table(path):
     A name written in two adjacent columns is read as a complex vector (real, imaginary).
     """
     path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise MeasureError(f"{path}: file not found") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise MeasureError(f"{path}: cannot read ({error})") from None
+    text = _read_text(path)
 
     lines = [(number, line.split()) for number, line in enumerate(text.splitlines(), 1)]
     lines = [(number, fields) for number, fields in lines if fields]
@@ -124,12 +128,7 @@ def read_scalars(path):
     Returns a dict from lower-case name to float. Every line must parse, and at least one must be present.
     """
     path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise MeasureError(f"{path}: file not found") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise MeasureError(f"{path}: cannot read ({error})") from None
+    text = _read_text(path)
 
     values = {}
     for line_number, line in enumerate(text.splitlines(), start=1):

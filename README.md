@@ -30,10 +30,12 @@ is bootstrapped by half the output swing to keep the shaper linear.
 ## Results
 
 Every row of the specification, with the worst figure over the corners that ran. The
-figures come from `signoff sim` runs of the transistor schematic (the five blocks with
-estimated wire loads), each bench at tt, ss_cold, ss_hot, ff_cold and ff_hot unless the
-row names fewer corners; the mismatch rows come from the 20-sample fixed-seed run at tt.
-Nothing is drawn or extracted yet, so no figure is from a layout.
+figures come from `signoff run signoff/khasp.toml` on the transistor schematic (the five
+blocks with estimated wire loads), each bench at tt, ss_cold, ss_hot, ff_cold and ff_hot
+unless the row names fewer corners; the mismatch rows come from the 20-sample
+fixed-seed run at tt. Nothing is drawn or extracted yet, so no figure is from a layout.
+The verdict of that run is SIGNOFF OPEN: every binding row is met except
+model_agreement, which waits for the model.
 
 | Row | Limit | Worst figure (run) | Status |
 |---|---|---|---|
