@@ -3,7 +3,9 @@ Design review
 
 The plan of the channel was reviewed before any circuit was drawn, by reading the
 specification and the plan and working failing cases by hand. A second reading of the
-plan added two cases (S1 and S2). The table keeps every finding with its severity, the
+plan added two cases (S1 and S2). The first-cut circuits then changed the plan in a few
+places, and those changes were reviewed by a reviewer who had no part in them, with
+simulations of a copy of the project (rows V1 to V6). The table keeps every finding with its severity, the
 fix that went into the design, and the run that now covers it. Figures name the run
 that made them; "schematic" means the transistor netlists of the five blocks with
 estimated wire loads, run through ``signoff sim`` at the corner named.
@@ -25,7 +27,7 @@ estimated wire loads, run through ``signoff sim`` at the corner named.
        series (6 to 13 MOhm over the corners, from a scratch operating-point run of the
        chain alone).
      - Pulse bench prints the Mfs gate less its replica, held by the project's row
-       ``mfs_gate_offset`` (within 10 mV); under 0.25 mV at all five corners. The
+       ``mfs_gate_offset`` (within 2 mV); under 0.1 uV at all five corners. The
        start-up bench ramps from zero.
    * - R2
      - VREF_SH made as IREF times a poly resistor left its window at ss_cold and ff_cold.
@@ -104,3 +106,45 @@ estimated wire loads, run through ``signoff sim`` at the corner named.
      - The DC path is a chain of pfet_01v8_lvt devices with their gates on VSS and the
        n-well on the replica side, so it keeps about 1.2 V of gate drive at ss_cold.
      - Project's row ``mfs_gate_offset`` at every corner.
+   * - V1
+     - The gate charge of Mfs (then W = 0.42 um, L = 8 um) was a large share of the
+       one-unit Cf2, so the shaper gain differed by 2.4% between polarities at 12,000 e
+       (ss_cold) and linearity stood at 1.79% there.
+     - moderate
+     - Mfs shortened to L = 6 um with nine replicas. Weak inversion (L = 2 um) made the
+       polarities agree but raised linearity to 3.6%, and a two-unit Cf2 slowed the
+       peaking time past 25 ns, so both were dropped (design notes). Linearity is 1.87%
+       at ss_cold, a thin margin kept open for the corner work.
+     - ``linearity`` row at every corner.
+   * - V2
+     - The peaking time at ss_hot was 0.1 ns inside the row, and a 10 mV offset of the
+       Mfs gate, allowed by the project's own row, pushed it out.
+     - moderate
+     - Peaking re-centred (15.2 ns at ff_cold, 24.3 ns at ss_hot); the Mfs gate row
+       tightened to 2 mV.
+     - ``peaking_time`` and ``mfs_gate_offset`` rows.
+   * - V3
+     - The start-up figure left out the Mfs gate, which settles last (about 74 us at
+       ss_hot).
+     - moderate
+     - The start-up bench prints the Mfs gate's settling time.
+     - Project row ``mfs_gate_settle``; 76.2 us at ss_hot.
+   * - V4
+     - ``rshunt`` was no longer needed for convergence, and it moved ENC by 3.6% by
+       flipping the sign of the nanovolt Vds across the DC-path devices.
+     - moderate
+     - Removed; the operating point converges at every corner without it. The design
+       notes record the 4% that this model choice carries in the ENC figure.
+     - ``enc`` row, and the pulse bench's operating-point checks.
+   * - V5
+     - The degeneration resistors were 1 um wide, a width that the kit's generators do
+       not draw.
+     - minor
+     - 1.41 um wide with the length rescaled (resistance within 0.6%).
+     - The schematic; LVS of the drawn preamplifier later.
+   * - V6
+     - A comment gave the replica node's sink as 5.5 uA; it is 6.5 uA.
+     - minor
+     - Comment corrected.
+     - none needed
+

@@ -117,11 +117,15 @@ def startup(folder):
     if abs(final["pre_out"] - final["in"]) > PREAMP_OFFSET_LIMIT:
         raise MeasureError(f"startup: operating point has the preamplifier output "
                            f"{(final['pre_out'] - final['in']) * 1e3:.1f} mV from IN")
-    settle = [measure.settle_time(time, column(table, vector), final[node], STARTUP_TOLERANCE, t0)
-              for node, vector in (("pre_out", "v(xchannel.pre_out)"), ("out", "v(out)"))]
-    show("settle_us", max(settle) * 1e6)
-    show("preamp_settle_us", settle[0] * 1e6)
-    show("out_settle_us", settle[1] * 1e6)
+    nodes = (("pre_out", "v(xchannel.pre_out)"), ("out", "v(out)"),
+             ("mfs_gate", "v(xchannel.xshaper.gb)"))
+    settle = {node: measure.settle_time(time, column(table, vector), final[node],
+                                        STARTUP_TOLERANCE, t0)
+              for node, vector in nodes}
+    show("settle_us", max(settle["pre_out"], settle["out"]) * 1e6)
+    show("preamp_settle_us", settle["pre_out"] * 1e6)
+    show("out_settle_us", settle["out"] * 1e6)
+    show("mfs_gate_settle_us", settle["mfs_gate"] * 1e6)
 
 
 def power(folder):

@@ -8,7 +8,7 @@ XM1 F IN VDD VDD sky130_fd_pr__pfet_01v8 W=1000 L=0.35 nf=100 ad=145 as=145 pd=1
 * sink 670 uA as 33 units of the reference cell; the 210 Ohm degeneration cuts its
 * noise current, which would otherwise match the input device's
 XM2 F VBN S2 VSS sky130_fd_pr__nfet_01v8 W=396 L=2 nf=33 ad=57.42 as=57.42 pd=415.8 ps=415.8
-XRS2 S2 VSS VSS sky130_fd_pr__res_high_po W=1 L=20 m=33
+XRS2 S2 VSS VSS sky130_fd_pr__res_high_po W=1.41 L=28.5 m=33
 * 120 uA cascode branch, wide for the fold pole
 XM3 OUT VCN F VSS sky130_fd_pr__nfet_01v8 W=60 L=0.3 nf=12 ad=8.7 as=8.7 pd=63.48 ps=63.48
 
@@ -34,10 +34,10 @@ XCF4 FB OUT sky130_fd_pr__cap_mim_m3_1 W=5 L=5
 XMF OUT GFP FB FB sky130_fd_pr__nfet_01v8_lvt W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * MFP REPLICA
-* A copies the input DC: a 1/100 slice of XM1 at 5.5 uA
+* A copies the input DC: a 1/100 slice of XM1 at 5.5 uA, with IFP on top (6.5 uA sink)
 XMA A A VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMNA A NB SA VSS sky130_fd_pr__nfet_01v8 W=3.9 L=2 ad=1.131 as=1.131 pd=8.38 ps=8.38
-XRSA SA VSS VSS sky130_fd_pr__res_high_po W=1 L=61.5
+XRSA SA VSS VSS sky130_fd_pr__res_high_po W=1.41 L=87
 * twenty Mfp copies in parallel share IFP
 XMR0 GFP GFP A A sky130_fd_pr__nfet_01v8_lvt W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMR1 GFP GFP A A sky130_fd_pr__nfet_01v8_lvt W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -68,12 +68,12 @@ XCG GFP VSS VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=10 ad=2.9 as=2.9 pd=20.58 ps=
 XMPB IPRE IPRE VDD VDD sky130_fd_pr__pfet_01v8_lvt W=18 L=1 nf=2 ad=2.61 as=2.61 pd=18.58 ps=18.58
 XMPN NB IPRE VDD VDD sky130_fd_pr__pfet_01v8_lvt W=18 L=1 nf=2 ad=2.61 as=2.61 pd=18.58 ps=18.58
 XMNB NB NB SB VSS sky130_fd_pr__nfet_01v8 W=12 L=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XRSB SB VSS VSS sky130_fd_pr__res_high_po W=1 L=20
+XRSB SB VSS VSS sky130_fd_pr__res_high_po W=1.41 L=28.5
 XMPC VCN VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=9 L=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
 XMNC VCN VCN NCR VSS sky130_fd_pr__nfet_01v8 W=6 L=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XRNC NCR VSS VSS sky130_fd_pr__res_high_po W=0.35 L=36
 XMNP VCP VBN SP VSS sky130_fd_pr__nfet_01v8 W=6 L=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XRSP SP VSS VSS sky130_fd_pr__res_high_po W=1 L=40
+XRSP SP VSS VSS sky130_fd_pr__res_high_po W=1.41 L=56.5
 XMPP VCP VCP PCR VDD sky130_fd_pr__pfet_01v8_lvt W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XRPC VDD PCR VSS sky130_fd_pr__res_high_po W=0.35 L=32
 

@@ -14,10 +14,10 @@ XCC8 SUM IN sky130_fd_pr__cap_mim_m3_1 W=5 L=5
 XCF1 FB OUT sky130_fd_pr__cap_mim_m3_1 W=5 L=5
 
 * MFS
-* isolated p-well on FB; near 380 kOhm at tt, so tau_d is about 20 ns with Cf2.
+* isolated p-well on FB; near 340 kOhm at tt, so tau_d is about 18 ns with Cf2.
 * Kept narrow and short, because its gate-channel charge splits unevenly between
 * source and drain in the model and would otherwise make the gain depend on polarity.
-XMFS OUT GB FB FB sky130_fd_pr__nfet_01v8_lvt W=0.42 L=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMFS OUT GB FB FB sky130_fd_pr__nfet_01v8_lvt W=0.42 L=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * GATE BOOTSTRAP
 * the gate follows half the output swing, so Vg - (Vs + Vd)/2 holds over the pulse
@@ -43,16 +43,17 @@ XMD8 D8 VSS D9 VGR sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 ad=0.1218 as=0.1218 p
 XMD9 D9 VSS VGR VGR sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * MFS REPLICA
-* eight Mfs copies share IFS (2.4 uA at code 8); the low density keeps VGR
+* nine Mfs copies share IFS (2.4 uA at code 8); the low density keeps VGR
 * 0.35 V under VDD at ss
-XMR0 VGR VGR VREF_SH VREF_SH sky130_fd_pr__nfet_01v8_lvt W=0.42 L=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMR1 VGR VGR VREF_SH VREF_SH sky130_fd_pr__nfet_01v8_lvt W=0.42 L=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMR2 VGR VGR VREF_SH VREF_SH sky130_fd_pr__nfet_01v8_lvt W=0.42 L=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMR3 VGR VGR VREF_SH VREF_SH sky130_fd_pr__nfet_01v8_lvt W=0.42 L=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMR4 VGR VGR VREF_SH VREF_SH sky130_fd_pr__nfet_01v8_lvt W=0.42 L=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMR5 VGR VGR VREF_SH VREF_SH sky130_fd_pr__nfet_01v8_lvt W=0.42 L=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMR6 VGR VGR VREF_SH VREF_SH sky130_fd_pr__nfet_01v8_lvt W=0.42 L=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMR7 VGR VGR VREF_SH VREF_SH sky130_fd_pr__nfet_01v8_lvt W=0.42 L=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMR0 VGR VGR VREF_SH VREF_SH sky130_fd_pr__nfet_01v8_lvt W=0.42 L=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMR1 VGR VGR VREF_SH VREF_SH sky130_fd_pr__nfet_01v8_lvt W=0.42 L=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMR2 VGR VGR VREF_SH VREF_SH sky130_fd_pr__nfet_01v8_lvt W=0.42 L=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMR3 VGR VGR VREF_SH VREF_SH sky130_fd_pr__nfet_01v8_lvt W=0.42 L=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMR4 VGR VGR VREF_SH VREF_SH sky130_fd_pr__nfet_01v8_lvt W=0.42 L=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMR5 VGR VGR VREF_SH VREF_SH sky130_fd_pr__nfet_01v8_lvt W=0.42 L=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMR6 VGR VGR VREF_SH VREF_SH sky130_fd_pr__nfet_01v8_lvt W=0.42 L=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMR7 VGR VGR VREF_SH VREF_SH sky130_fd_pr__nfet_01v8_lvt W=0.42 L=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMR8 VGR VGR VREF_SH VREF_SH sky130_fd_pr__nfet_01v8_lvt W=0.42 L=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPF IFS IFS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMPG VGR IFS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * The replica current is taken back out of VREF_SH by an equal sink, so the

@@ -76,9 +76,10 @@ def test_startup_fails_when_preamplifier_is_railed(tmp_path, monkeypatch, capsys
     vdd = np.minimum(time / 1e-6, 1) * 1.8
     write_table(tmp_path / "startup.txt", {
         "time": time, "v(vdd)": vdd, "v(out)": np.full_like(time, 1.0),
-        "v(in)": np.full_like(time, 0.83), "v(xchannel.pre_out)": np.full_like(time, 1.8)})
+        "v(in)": np.full_like(time, 0.83), "v(xchannel.pre_out)": np.full_like(time, 1.8),
+        "v(xchannel.xshaper.gb)": np.full_like(time, 1.29)})
     # The record ends flat at the rail, so only the separately solved point can catch it.
-    (tmp_path / "final.txt").write_text("vdd = 1.8\npre_out = 0.83\nout = 1.0\nin = 0.83\n")
+    (tmp_path / "final.txt").write_text("vdd = 1.8\npre_out = 0.83\nout = 1.0\nin = 0.83\nmfs_gate = 1.29\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["startup"]) == 1
     assert "not settled" in capsys.readouterr().err

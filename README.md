@@ -39,27 +39,31 @@ model_agreement, which waits for the model.
 
 | Row | Limit | Worst figure (run) | Status |
 |---|---|---|---|
-| first_pulse | 48 to 72 mV at 24,000 e, tt | 59.1 mV (schematic, tt) | met |
-| main_function | 48 to 72 mV, either polarity | 54.7 mV at ff_hot, 64.0 mV at ss_cold (schematic, five corners) | met |
-| peaking_time | 15 to 25 ns | 15.5 ns at ff_cold, 24.9 ns at ss_hot (schematic, five corners) | met |
-| spill_over | at most 40% | 22.8% at ss_hot (schematic, five corners) | met |
-| enc | at most 1,800 e rms (.noise estimate) | 1,179 e at ff_hot (schematic, five corners) | met |
-| enc_typical (stretch) | at most 1,200 e rms at tt | 1,020 e (schematic, tt) | met |
-| gain | 2.0 to 3.0 mV per 1,000 e | 2.25 at ss_hot, 2.75 at ff_cold (schematic, five corners) | met |
-| linearity | at most 2% of full scale | 1.79% at ss_cold (schematic, five corners) | met |
-| preamp_phase_margin | at least 55 degrees at 0 and 30 pF | 66.2 degrees at ss_hot, 0 pF (schematic, five corners) | met |
-| shaper_phase_margin | at least 55 degrees at 0 and 30 pF | 76.8 degrees at ff_hot, 0 pF (schematic, five corners) | met |
-| startup | at most 100 us | 55.9 us at ff_hot (schematic, five corners) | met |
+| first_pulse | 48 to 72 mV at 24,000 e, tt | 58.9 mV (schematic, tt) | met |
+| main_function | 48 to 72 mV, either polarity | 54.7 mV at ff_hot, 63.5 mV at ss_cold (schematic, five corners) | met |
+| peaking_time | 15 to 25 ns | 15.2 ns at ff_cold, 24.3 ns at ss_hot (schematic, five corners) | met |
+| spill_over | at most 40% | 19.1% at ss_hot (schematic, five corners) | met |
+| enc | at most 1,800 e rms (.noise estimate) | 1,235 e at ff_hot (schematic, five corners) | met |
+| enc_typical (stretch) | at most 1,200 e rms at tt | 1,066 e (schematic, tt) | met |
+| gain | 2.0 to 3.0 mV per 1,000 e | 2.22 at ss_hot, 2.73 at ff_cold (schematic, five corners) | met |
+| linearity | at most 2% of full scale | 1.87% at ss_cold (schematic, five corners) | met |
+| preamp_phase_margin | at least 55 degrees at 0 and 30 pF | 66.1 degrees at ss_hot, 0 pF (schematic, five corners) | met |
+| shaper_phase_margin | at least 55 degrees at 0 and 30 pF | 75.7 degrees at ff_hot, 0 pF (schematic, five corners) | met |
+| startup | at most 100 us | 55.8 us at ff_hot (schematic, five corners) | met |
 | power | at most 2.8 mW at tt | 1.93 mW (schematic, tt) | met |
 | model_agreement | model within 3% of the transistors | no model yet | pending |
-| gain_mismatch | 2.0 to 3.0 mV per 1,000 e in every sample | 2.45 to 2.51 (schematic, tt, 20 samples) | met |
-| baseline_spread (stretch) | sigma at most 10 mV | 5.8 mV (schematic, tt, 20 samples) | met |
+| gain_mismatch | 2.0 to 3.0 mV per 1,000 e in every sample | 2.39 to 2.51 (schematic, tt, 20 samples) | met |
+| baseline_spread (stretch) | sigma at most 10 mV | 8.7 mV (schematic, tt, 20 samples) | met |
 
-The project adds four rows of its own from the design review: the Mfs gate within
-10 mV of its replica, at least 0.15 V between VDD and each replica gate, and the
-preamplifier output settled within 100 us of the supply ramp. All four are met at the
-five corners. What is not built yet (the model and its bench, the drawn preamplifier
-and shaper, the layout and model faults, the trim sweep and the datasheet) stands in
+The project adds five rows of its own from the design reviews: the Mfs gate within
+2 mV of its replica, at least 0.15 V between VDD and each replica gate, and the
+preamplifier output and the Mfs gate each settled within 100 us of the supply ramp (the
+gate is the slower, 76.2 us at ss_hot). All five are met at the five corners.
+
+Several margins are thin and are the next work on the corners: the peaking time at
+ff_cold, linearity at ss_cold and the gain at ff_cold. What is not built yet (the model
+and its bench, the drawn preamplifier and shaper, the layout and model faults, the trim
+sweep and the datasheet) stands in
 [signoff/pending](signoff/pending). The design review is kept in
 [doc/design_review.rst](doc/design_review.rst) and the failures met on the way in
 [doc/design_notes.rst](doc/design_notes.rst).
