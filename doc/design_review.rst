@@ -60,7 +60,7 @@ estimated wire loads, run through ``signoff sim`` at the corner named.
      - Start-up slower than 100 us with a 5 MOhm Mfp, and a bench watching only OUT
        passes falsely.
      - serious
-     - Rf near 2 MOhm; the start-up bench reports the later of the preamplifier output
+     - Rf near 1.6 MOhm at tt (Rf Cf near 0.34 us); the start-up bench reports the later of the preamplifier output
        and OUT.
      - ``startup`` row at every corner.
    * - R7

@@ -1,7 +1,7 @@
 .subckt khasp_buffer IN OUT IBUF VDD VSS
 
 * FOLLOWER
-* own n-well on OUT, so no body effect; wide for an inversion coefficient near 1
+* own n-well on OUT, so no body effect; wide, so |Vgs| stays near 0.6 V at ss_cold
 XMF VSS IN OUT OUT sky130_fd_pr__pfet_01v8_lvt W=100 L=0.35 nf=10 ad=14.5 as=14.5 pd=105.8 ps=105.8
 
 * CURRENT SOURCE

@@ -29,7 +29,8 @@ XCF1 FB OUT sky130_fd_pr__cap_mim_m3_1 W=5 L=5
 XCF2 FB OUT sky130_fd_pr__cap_mim_m3_1 W=5 L=5
 XCF3 FB OUT sky130_fd_pr__cap_mim_m3_1 W=5 L=5
 XCF4 FB OUT sky130_fd_pr__cap_mim_m3_1 W=5 L=5
-* Mfp, isolated p-well on FB; about 2 MOhm with the replica at 0.05 uA per device.
+* Mfp, isolated p-well on FB; about 1.6 MOhm at tt (1.3 to 1.9 over the corners)
+* with the replica at 0.05 uA per device.
 * One short device, because its gate-channel charge loads Cf unevenly between polarities.
 XMF OUT GFP FB FB sky130_fd_pr__nfet_01v8_lvt W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 

@@ -14,7 +14,8 @@ XCC8 SUM IN sky130_fd_pr__cap_mim_m3_1 W=5 L=5
 XCF1 FB OUT sky130_fd_pr__cap_mim_m3_1 W=5 L=5
 
 * MFS
-* isolated p-well on FB; near 340 kOhm at tt, so tau_d is about 18 ns with Cf2.
+* isolated p-well on FB; near 360 kOhm at tt (300 to 440 over the corners), so
+* tau_d is about 19 ns with Cf2.
 * Kept narrow and short, because its gate-channel charge splits unevenly between
 * source and drain in the model and would otherwise make the gain depend on polarity.
 XMFS OUT GB FB FB sky130_fd_pr__nfet_01v8_lvt W=0.42 L=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
