@@ -1,7 +1,7 @@
 KHASP calibration: test charge of 24,000 e from one MIM unit, rising then falling TP
 .param cdet=10p electrons=24000
 .param trim3=1 trim2=0 trim1=0 trim0=0
-.param ramp=1u vdd_start={vdd} iref_start=20u
+.param ramp=1u start=1
 .param unit_cap={2e-15*(5+0.15)*(5+0.15)}
 .param cal_step={electrons*1.602177e-19/unit_cap}
 .param t_rise=200n t_fall=1200n window=400n
@@ -9,7 +9,7 @@ KHASP calibration: test charge of 24,000 e from one MIM unit, rising then fallin
 .include ../spice/khasp_channel.spice
 .include khasp_fixture.spice
 
-XCHANNEL IN OUT IREF TRIM3 TRIM2 TRIM1 TRIM0 TP CAL_H CAL_L VDD 0 khasp_channel
+XCHANNEL IN OUT IREF TRIM3 TRIM2 TRIM1 TRIM0 TP CAL_H CAL_L VDDI VDD VSS khasp_channel
 VTP TP_DRIVE 0 pwl(0 0 {t_rise} 0 {t_rise+1n} {vdd} {t_fall} {vdd} {t_fall+1n} 0)
 ISTRIP 0 STRIP 0
 

@@ -1,7 +1,17 @@
-* SUPPLY AND REFERENCE
-VSUPPLY SUPPLY 0 dc {vdd} pwl(0 {vdd_start} {ramp} {vdd})
+* SUPPLIES
+* VDDI, VDD and VSS each from a source of its own through 1 Ohm. The strip and the
+* bench's drives stay on the bench ground, so a supply disturbance reaches the input.
+.param vddi_offset=0 vdd_delay=0 vddi_delay=0
+.param vdd_step=0 vss_step=0 vdd_step_at=1 vss_step_at=1
+VSUPPLY SUPPLY 0 dc {vdd} pwl(0 {start*vdd} {vdd_delay+1n} {start*vdd} {vdd_delay+1n+ramp} {vdd}
++ {vdd_step_at} {vdd} {vdd_step_at+1n} {vdd+vdd_step})
 RSUPPLY SUPPLY VDD 1
-IREF VDD IREF dc 20u pwl(0 {iref_start} {ramp} 20u)
+VSUPPLY_I SUPPLY_I 0 dc {vdd+vddi_offset} pwl(0 {start*(vdd+vddi_offset)} {vddi_delay+1n} {start*(vdd+vddi_offset)}
++ {vddi_delay+1n+ramp} {vdd+vddi_offset})
+RSUPPLY_I SUPPLY_I VDDI 1
+VGROUND GROUND 0 dc 0 pwl(0 0 {vss_step_at} 0 {vss_step_at+1n} {vss_step})
+RGROUND GROUND VSS 1
+IREF VDD IREF dc 20u pwl(0 {start*20u} {vdd_delay+1n} {start*20u} {vdd_delay+1n+ramp} 20u)
 
 * TRIM CODE
 VTRIM3 TRIM3_DRIVE 0 {trim3*vdd}
@@ -27,6 +37,6 @@ VSTRIP STRIP IN 0
 
 * SAMPLING SWITCH AND CELL
 * transmission gate held closed, then the 1 pF pipeline cell
-XSAMPLE_N OUT VDD CELL 0 sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSAMPLE_P CELL 0 OUT VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XCELL CELL 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2
+XSAMPLE_N OUT VDD CELL VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSAMPLE_P CELL VSS OUT VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCELL CELL VSS sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2

@@ -1,11 +1,11 @@
 KHASP linearity: strip pulses of +/-12,000 to +/-96,000 e, one transient each
 .param cdet=10p electrons=24000
 .param trim3=1 trim2=0 trim1=0 trim0=0 cal_step=0
-.param ramp=1u vdd_start={vdd} iref_start=20u
+.param ramp=1u start=1
 .include ../spice/khasp_channel.spice
 .include khasp_fixture.spice
 
-XCHANNEL IN OUT IREF TRIM3 TRIM2 TRIM1 TRIM0 TP CAL_H CAL_L VDD 0 khasp_channel
+XCHANNEL IN OUT IREF TRIM3 TRIM2 TRIM1 TRIM0 TP CAL_H CAL_L VDDI VDD VSS khasp_channel
 VTP TP_DRIVE 0 0
 
 * STRIP CURRENT

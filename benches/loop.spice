@@ -1,19 +1,19 @@
 KHASP loop: preamplifier and shaper loop gain by double injection at FB
 .param cdet=10p
 .param trim3=1 trim2=0 trim1=0 trim0=0 cal_step=0
-.param ramp=1u vdd_start={vdd} iref_start=20u
+.param ramp=1u start=1
 .include ../spice/khasp_channel.spice
 .include khasp_fixture.spice
 
 * CHANNEL WITH BOTH LOOPS OPEN AT FB
-XPREAMP IN FB_PRE_PIN PRE_OUT IPRE IFP VDD 0 khasp_preamp
-XSHAPER PRE_OUT SUM FB_SHA_PIN SHA_OUT ISHA IFS VREF_SH VDD 0 khasp_shaper
-XBUFFER SHA_OUT OUT IBUF VDD 0 khasp_buffer
-XBIAS IREF TRIM3 TRIM2 TRIM1 TRIM0 IPRE ISHA IBUF IFP IFS VREF_SH VDD 0 khasp_bias
-XINJECT IN TP CAL_H CAL_L VDD 0 khasp_inject
-CW_PRE_OUT PRE_OUT 0 30f
-CW_SHA_OUT SHA_OUT 0 20f
-CW_VREF_SH VREF_SH 0 20f
+XPREAMP IN FB_PRE_PIN PRE_OUT IPRE IFP VDDI VDD VSS khasp_preamp
+XSHAPER PRE_OUT SUM FB_SHA_PIN SHA_OUT ISHA IFS VREF_SH VDD VSS khasp_shaper
+XBUFFER SHA_OUT OUT IBUF VDD VSS khasp_buffer
+XBIAS IREF TRIM3 TRIM2 TRIM1 TRIM0 IPRE ISHA IBUF IFP IFS VREF_SH VDD VSS khasp_bias
+XINJECT IN TP CAL_H CAL_L VDD VSS khasp_inject
+CW_PRE_OUT PRE_OUT VSS 30f
+CW_SHA_OUT SHA_OUT VSS 20f
+CW_VREF_SH VREF_SH VSS 20f
 VTP TP_DRIVE 0 0
 ISTRIP 0 STRIP 0
 

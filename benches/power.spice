@@ -1,22 +1,23 @@
 KHASP power: idle supply current after start-up
 .param cdet=10p
 .param trim3=1 trim2=0 trim1=0 trim0=0 cal_step=0
-.param ramp=1u vdd_start=0 iref_start=0
-.param window_start=280u window_end=300u iref=20u
-.csparam window_start={window_start} window_end={window_end} iref={iref} vdd={vdd}
+.param ramp=1u start=0
+.param window_start=280u window_end=300u
+.csparam window_start={window_start} window_end={window_end} vdd={vdd} vddi={vdd+vddi_offset}
 .include ../spice/khasp_channel.spice
 .include khasp_fixture.spice
 
-XCHANNEL IN OUT IREF TRIM3 TRIM2 TRIM1 TRIM0 TP CAL_H CAL_L VDD 0 khasp_channel
+XCHANNEL IN OUT IREF TRIM3 TRIM2 TRIM1 TRIM0 TP CAL_H CAL_L VDDI VDD VSS khasp_channel
 VTP TP_DRIVE 0 0
 ISTRIP 0 STRIP 0
 
 .control
 set wr_singlescale
 set wr_vecnames
-print vdd iref window_start window_end > power_setup.txt
-save i(vsupply)
+* IREF is drawn from VDD, so the two supply currents carry it once
+print vdd vddi window_start window_end > power_setup.txt
+save i(vsupply) i(vsupply_i)
 tran 50n 300u 0 200n
-wrdata power.txt i(vsupply)
+wrdata power.txt i(vsupply) i(vsupply_i)
 .endc
 .end

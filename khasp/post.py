@@ -103,39 +103,64 @@ def loop(folder):
         show(f"{loop_name}_crossover_mhz", crossover * 1e-6)
 
 
+def one_loop(loop_name):
+    def figures(folder):
+        margin, crossover = loop_gain(folder, loop_name)
+        show("pm_deg", margin)
+        show("crossover_mhz", crossover * 1e-6)
+    return figures
+
+
+STARTUP_ORDERS = ("together", "vddi_first", "vdd_first")
+
+
+def settling_of_order(table, final):
+    """Settling times of one power-up record, from the moment both supplies reach 90%."""
+    time = column(table, "time")
+    t0 = 0.0
+    for supply in ("vdd", "vddi"):
+        reached = np.nonzero(column(table, f"v({supply})") >= 0.9 * final[supply])[0]
+        if len(reached) == 0:
+            raise MeasureError(f"startup: {supply.upper()} never reaches 90% of {final[supply]:g} V "
+                               f"in {table.path}")
+        t0 = max(t0, float(time[reached[0]]))
+
+    nodes = (("pre_out", "v(xchannel.pre_out)"), ("out", "v(out)"),
+             ("mfs_gate", "v(xchannel.xshaper.gb)"))
+    return {node: measure.settle_time(time, column(table, vector), final[node],
+                                      STARTUP_TOLERANCE, t0)
+            for node, vector in nodes}
+
+
 def startup(folder):
     final = read_scalars(folder / "final.txt")
-    table = read_table(folder / "startup.txt")
-    time = column(table, "time")
-    supply = column(table, "v(vdd)")
-    target = final["vdd"]
-    reached = np.nonzero(supply >= 0.9 * target)[0]
-    if len(reached) == 0:
-        raise MeasureError(f"startup: VDD never reaches 90% of {target:g} V")
-    t0 = float(time[reached[0]])
-
     if abs(final["pre_out"] - final["in"]) > PREAMP_OFFSET_LIMIT:
         raise MeasureError(f"startup: operating point has the preamplifier output "
                            f"{(final['pre_out'] - final['in']) * 1e3:.1f} mV from IN")
-    nodes = (("pre_out", "v(xchannel.pre_out)"), ("out", "v(out)"),
-             ("mfs_gate", "v(xchannel.xshaper.gb)"))
-    settle = {node: measure.settle_time(time, column(table, vector), final[node],
-                                        STARTUP_TOLERANCE, t0)
-              for node, vector in nodes}
-    show("settle_us", max(settle["pre_out"], settle["out"]) * 1e6)
-    show("preamp_settle_us", settle["pre_out"] * 1e6)
-    show("out_settle_us", settle["out"] * 1e6)
-    show("mfs_gate_settle_us", settle["mfs_gate"] * 1e6)
+
+    latest = {}
+    for order in STARTUP_ORDERS:
+        settle = settling_of_order(read_table(folder / f"startup_{order}.txt"), final)
+        show(f"settle_{order}_us", max(settle["pre_out"], settle["out"]) * 1e6)
+        for node, value in settle.items():
+            latest[node] = max(latest.get(node, 0.0), value)
+
+    show("settle_us", max(latest["pre_out"], latest["out"]) * 1e6)
+    show("preamp_settle_us", latest["pre_out"] * 1e6)
+    show("out_settle_us", latest["out"] * 1e6)
+    show("mfs_gate_settle_us", latest["mfs_gate"] * 1e6)
 
 
 def power(folder):
     setup = read_scalars(folder / "power_setup.txt")
     table = read_table(folder / "power.txt")
     time = column(table, "time")
-    supply_current = -column(table, "i(vsupply)")
-    mean_current = measure.mean_over(time, supply_current, setup["window_start"], setup["window_end"])
-    show("supply_ma", mean_current * 1e3)
-    show("power_mw", (setup["vdd"] * mean_current + setup["vdd"] * setup["iref"]) * 1e3)
+    currents = {}
+    for supply, source in (("vdd", "i(vsupply)"), ("vddi", "i(vsupply_i)")):
+        currents[supply] = measure.mean_over(time, -column(table, source),
+                                             setup["window_start"], setup["window_end"])
+        show(f"{supply}_ma", currents[supply] * 1e3)
+    show("power_mw", sum(setup[supply] * current for supply, current in currents.items()) * 1e3)
 
 
 def calib(folder):
@@ -156,6 +181,8 @@ BENCHES = {
     "linearity": linearity,
     "noise": noise,
     "loop": loop,
+    "preamp_loop": one_loop("preamp"),
+    "shaper_loop": one_loop("shaper"),
     "startup": startup,
     "power": power,
     "calib": calib,

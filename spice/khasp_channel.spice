@@ -4,8 +4,8 @@
 .include khasp_bias.spice
 .include khasp_inject.spice
 
-.subckt khasp_channel IN OUT IREF TRIM3 TRIM2 TRIM1 TRIM0 TP CAL_H CAL_L VDD VSS
-XPREAMP IN IN PRE_OUT IPRE IFP VDD VSS khasp_preamp
+.subckt khasp_channel IN OUT IREF TRIM3 TRIM2 TRIM1 TRIM0 TP CAL_H CAL_L VDDI VDD VSS
+XPREAMP IN IN PRE_OUT IPRE IFP VDDI VDD VSS khasp_preamp
 XSHAPER PRE_OUT SUM SUM SHA_OUT ISHA IFS VREF_SH VDD VSS khasp_shaper
 XBUFFER SHA_OUT OUT IBUF VDD VSS khasp_buffer
 XBIAS IREF TRIM3 TRIM2 TRIM1 TRIM0 IPRE ISHA IBUF IFP IFS VREF_SH VDD VSS khasp_bias

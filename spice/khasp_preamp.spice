@@ -1,8 +1,8 @@
-.subckt khasp_preamp IN FB OUT IPRE IFP VDD VSS
+.subckt khasp_preamp IN FB OUT IPRE IFP VDDI VDD VSS
 
 * INPUT DEVICE
 * 100 fingers of 10 um, interdigitated; 550 uA, Cgg near Cdet/6 and short L for gm per area
-XM1 F IN VDD VDD sky130_fd_pr__pfet_01v8 W=1000 L=0.35 nf=100 ad=145 as=145 pd=1029 ps=1029
+XM1 F IN VDDI VDDI sky130_fd_pr__pfet_01v8 W=1000 L=0.35 nf=100 ad=145 as=145 pd=1029 ps=1029
 
 * FOLD AND CASCODE
 * sink 670 uA as 33 units of the reference cell; the 210 Ohm degeneration cuts its
@@ -36,7 +36,7 @@ XMF OUT GFP FB FB sky130_fd_pr__nfet_01v8_lvt W=0.42 L=20 ad=0.1218 as=0.1218 pd
 
 * MFP REPLICA
 * A copies the input DC: a 1/100 slice of XM1 at 5.5 uA, with IFP on top (6.5 uA sink)
-XMA A A VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMA A A VDDI VDDI sky130_fd_pr__pfet_01v8 W=10 L=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMNA A NB SA VSS sky130_fd_pr__nfet_01v8 W=3.9 L=2 ad=1.131 as=1.131 pd=8.38 ps=8.38
 XRSA SA VSS VSS sky130_fd_pr__res_high_po W=1.41 L=87
 * twenty Mfp copies in parallel share IFP
@@ -60,10 +60,10 @@ XMR16 GFP GFP A A sky130_fd_pr__nfet_01v8_lvt W=0.42 L=20 ad=0.1218 as=0.1218 pd
 XMR17 GFP GFP A A sky130_fd_pr__nfet_01v8_lvt W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMR18 GFP GFP A A sky130_fd_pr__nfet_01v8_lvt W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMR19 GFP GFP A A sky130_fd_pr__nfet_01v8_lvt W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPF IFP IFP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPG GFP IFP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPF IFP IFP VDDI VDDI sky130_fd_pr__pfet_01v8_lvt W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPG GFP IFP VDDI VDDI sky130_fd_pr__pfet_01v8_lvt W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * holds GFP against the gate-channel charge of Mfp
-XCG GFP VSS VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCG VSS GFP VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * LOCAL BIAS
 XMPB IPRE IPRE VDD VDD sky130_fd_pr__pfet_01v8_lvt W=18 L=1 nf=2 ad=2.61 as=2.61 pd=18.58 ps=18.58

@@ -63,7 +63,7 @@ XMPK RK IFS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=4 ad=0.58 as=0.58 pd=4.58 
 XMNK RK RK VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNS VREF_SH RK VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * holds VGR against the charge of the DC path
-XCR VGR VSS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCR VSS VGR VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * INPUT PAIR
 * SUM against VREF_SH, 20 uA each; gm sets the closed-loop pole tau_2

@@ -71,15 +71,61 @@ def test_run_folder_must_be_set(monkeypatch, capsys):
     assert "SIGNOFF_DIR" in capsys.readouterr().err
 
 
-def test_startup_fails_when_preamplifier_is_railed(tmp_path, monkeypatch, capsys):
+def startup_folder(folder, pre_out_of_order):
     time = np.linspace(0, 300e-6, 3001)
-    vdd = np.minimum(time / 1e-6, 1) * 1.8
-    write_table(tmp_path / "startup.txt", {
-        "time": time, "v(vdd)": vdd, "v(out)": np.full_like(time, 1.0),
-        "v(in)": np.full_like(time, 0.83), "v(xchannel.pre_out)": np.full_like(time, 1.8),
-        "v(xchannel.xshaper.gb)": np.full_like(time, 1.29)})
+    ramp = np.minimum(time / 1e-6, 1) * 1.8
+    late = np.clip((time - 10e-6) / 1e-6, 0, 1) * 1.8
+    supplies = {"together": (ramp, ramp), "vddi_first": (late, ramp), "vdd_first": (ramp, late)}
+    for order, (vdd, vddi) in supplies.items():
+        write_table(folder / f"startup_{order}.txt", {
+            "time": time, "v(vdd)": vdd, "v(vddi)": vddi, "v(out)": np.full_like(time, 1.0),
+            "v(in)": np.full_like(time, 0.83), "v(xchannel.pre_out)": pre_out_of_order(order, time),
+            "v(xchannel.xshaper.gb)": np.full_like(time, 1.29)})
+    (folder / "final.txt").write_text("vdd = 1.8\nvddi = 1.8\npre_out = 0.83\nout = 1.0\n"
+                                      "in = 0.83\nmfs_gate = 1.29\n")
+
+
+def test_startup_reports_the_latest_order(tmp_path, monkeypatch, capsys):
+    # The preamplifier output leaves the 1 mV band 20, 40 and 30 us after both supplies are up.
+    ends = {"together": 21e-6, "vddi_first": 51e-6, "vdd_first": 41e-6}
+
+    def pre_out(order, time):
+        return 0.83 + np.where(time < ends[order], 0.1, 0.0)
+
+    startup_folder(tmp_path, pre_out)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["startup"]) == 0
+    values = figures(capsys.readouterr().out)
+    assert values["settle_together_us"] == pytest.approx(20.0, abs=0.2)
+    assert values["settle_vddi_first_us"] == pytest.approx(40.0, abs=0.2)
+    assert values["settle_vdd_first_us"] == pytest.approx(30.0, abs=0.2)
+    assert values["settle_us"] == pytest.approx(40.0, abs=0.2)
+    assert values["preamp_settle_us"] == pytest.approx(40.0, abs=0.2)
+
+
+def test_startup_fails_when_preamplifier_is_railed(tmp_path, monkeypatch, capsys):
     # The record ends flat at the rail, so only the separately solved point can catch it.
-    (tmp_path / "final.txt").write_text("vdd = 1.8\npre_out = 0.83\nout = 1.0\nin = 0.83\nmfs_gate = 1.29\n")
+    startup_folder(tmp_path, lambda order, time: np.full_like(time, 1.8))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["startup"]) == 1
     assert "not settled" in capsys.readouterr().err
+
+
+def test_startup_fails_without_an_order(tmp_path, monkeypatch, capsys):
+    startup_folder(tmp_path, lambda order, time: np.full_like(time, 0.83))
+    (tmp_path / "startup_vdd_first.txt").unlink()
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["startup"]) == 1
+    assert "startup_vdd_first.txt" in capsys.readouterr().err
+
+
+def test_power_counts_each_supply_once(tmp_path, monkeypatch, capsys):
+    time = np.linspace(0, 300e-6, 301)
+    write_table(tmp_path / "power.txt", {"time": time, "i(vsupply)": np.full_like(time, -0.5e-3),
+                                         "i(vsupply_i)": np.full_like(time, -0.25e-3)})
+    (tmp_path / "power_setup.txt").write_text("vdd = 1.8\nvddi = 1.7\nwindow_start = 2.8e-4\n"
+                                              "window_end = 3e-4\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["power"]) == 0
+    values = figures(capsys.readouterr().out)
+    assert values["power_mw"] == pytest.approx(0.9 + 0.425, rel=1e-6)
