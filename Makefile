@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LAYOUTS := $(wildcard layout/khasp_*.tcl)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: setup pulse test pytest layout signoff blocks
+.PHONY: setup pulse test pytest layout signoff blocks crossed vddi trim
 
 setup:
 	$(PYTHON) -m pip install --quiet --requirement requirements.txt
@@ -34,3 +34,18 @@ signoff:
 blocks:
 	signoff sim signoff/khasp.toml bias_block --corner tt
 	signoff sim signoff/khasp.toml inject_block --corner tt
+
+# RECORDS
+# Runs outside CI whose figures are kept in doc/design_notes.rst.
+JOBS ?= 8
+CROSSED := ss_cold_hv,ss_hot_hv,ff_cold_lv,ff_hot_lv,ss_cold_rc_low,ss_hot_rc_low,ff_cold_rc_high,ff_hot_rc_high
+
+crossed: layout
+	signoff sim corners/khasp_crossed.toml pulse loop startup calib linearity \
+	  --corner $(CROSSED) --samples 0 -j $(JOBS) --out build/records/crossed
+
+vddi: layout
+	signoff sim signoff/khasp.toml pulse --samples 0 --at vddi_offset=-0.1,0.1 -j $(JOBS) --out build/records/vddi
+
+trim: layout
+	signoff sim signoff/khasp.toml pulse --corner tt,ss_cold --samples 0 --at code=0,8,15 -j $(JOBS) --out build/records/trim

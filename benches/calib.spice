@@ -1,6 +1,6 @@
 KHASP calibration: test charge of 24,000 e from one MIM unit, rising then falling TP
 .param cdet=10p electrons=24000
-.param trim3=1 trim2=0 trim1=0 trim0=0
+.param code=8
 .param ramp=1u start=1
 .param unit_cap={2e-15*(5+0.15)*(5+0.15)}
 .param cal_step={electrons*1.602177e-19/unit_cap}

@@ -14,10 +14,11 @@ RGROUND GROUND VSS 1
 IREF VDD IREF dc 20u pwl(0 {start*20u} {vdd_delay+1n} {start*20u} {vdd_delay+1n+ramp} 20u)
 
 * TRIM CODE
-VTRIM3 TRIM3_DRIVE 0 {trim3*vdd}
-VTRIM2 TRIM2_DRIVE 0 {trim2*vdd}
-VTRIM1 TRIM1_DRIVE 0 {trim1*vdd}
-VTRIM0 TRIM0_DRIVE 0 {trim0*vdd}
+* static levels of the four bits of {code}, 8 (1000) being nominal
+VTRIM3 TRIM3_DRIVE 0 {floor(code/8)*vdd}
+VTRIM2 TRIM2_DRIVE 0 {(floor(code/4) - 2*floor(code/8))*vdd}
+VTRIM1 TRIM1_DRIVE 0 {(floor(code/2) - 2*floor(code/4))*vdd}
+VTRIM0 TRIM0_DRIVE 0 {(code - 2*floor(code/2))*vdd}
 RTRIM3 TRIM3_DRIVE TRIM3 1k
 RTRIM2 TRIM2_DRIVE TRIM2 1k
 RTRIM1 TRIM1_DRIVE TRIM1 1k

@@ -1,6 +1,6 @@
 KHASP linearity: strip pulses of +/-12,000 to +/-96,000 e, one transient each
 .param cdet=10p electrons=24000
-.param trim3=1 trim2=0 trim1=0 trim0=0 cal_step=0
+.param code=8 cal_step=0
 .param ramp=1u start=1
 .include ../spice/khasp_channel.spice
 .include khasp_fixture.spice

@@ -1,6 +1,6 @@
 KHASP power: idle supply current after start-up
 .param cdet=10p
-.param trim3=1 trim2=0 trim1=0 trim0=0 cal_step=0
+.param code=8 cal_step=0
 .param ramp=1u start=0
 .param window_start=280u window_end=300u
 .csparam window_start={window_start} window_end={window_end} vdd={vdd} vddi={vdd+vddi_offset}

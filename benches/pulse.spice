@@ -1,6 +1,6 @@
 KHASP pulse: 24,000 e strip pulse at the nominal trim code
 .param cdet=10p electrons=24000
-.param trim3=1 trim2=0 trim1=0 trim0=0 cal_step=0
+.param code=8 cal_step=0
 .param ramp=1u start=1
 .csparam electrons={electrons}
 .include ../spice/khasp_channel.spice

@@ -1,6 +1,6 @@
 KHASP start-up: VDDI, VDD and IREF ramp from zero in 1 us, together and either supply 10 us ahead
 .param cdet=10p
-.param trim3=1 trim2=0 trim1=0 trim0=0 cal_step=0
+.param code=8 cal_step=0
 .param ramp=1u start=0
 .include ../spice/khasp_channel.spice
 .include khasp_fixture.spice

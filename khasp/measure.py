@@ -396,8 +396,11 @@ def middlebrook(tv, ti):
 def phase_margin(freq, T):
     """Phase margin at the first frequency where |T| falls through 1.
 
-    Returns (phase margin in degrees, crossover frequency in Hz). The phase is unwrapped
-    from the lowest frequency, and both figures are interpolated in log frequency.
+    Returns (phase margin in degrees, crossover frequency in Hz), both interpolated in
+    log frequency. The phase at crossover is read as a lag of 0 to 360 degrees, so the
+    margin lies in (-180, 180]. It is not unwrapped from the lowest frequency, because a
+    return ratio that leads through 180 degrees at a resonance far below crossover would
+    then gain a whole turn.
     """
     freq = np.asarray(freq, dtype=float)
     T = np.asarray(T, dtype=complex)
@@ -427,9 +430,10 @@ def phase_margin(freq, T):
     fraction = high / (high - low)
     log_left, log_right = math.log(freq[index - 1]), math.log(freq[index])
     crossover = math.exp(log_left + fraction * (log_right - log_left))
-    phase = np.degrees(np.unwrap(np.angle(T)))
-    phase_at = phase[index - 1] + fraction * (phase[index] - phase[index - 1])
-    return float(180 + phase_at), crossover
+    phase = np.degrees(np.angle(T[index - 1:index + 1]))
+    step = (phase[1] - phase[0] + 180) % 360 - 180
+    lag = -(phase[0] + fraction * step) % 360
+    return float(180 - lag), crossover
 
 
 # SETTLING

@@ -274,6 +274,17 @@ def test_phase_margin_unwraps_past_180():
     assert crossover == pytest.approx(math.sqrt(8) * 1e6, rel=2e-3)
 
 
+def test_phase_margin_ignores_a_lead_past_180_below_crossover():
+    # A resonance far below crossover turns the phase up through 180 degrees and back.
+    freq = np.array([1e3, 1e4, 2e4, 1e6, 1e7, 1e8])
+    magnitude = np.array([400, 1500, 800, 20, 2, 0.5])
+    phase = np.radians([0, 170, 190, -90, -100, -110])
+    margin, crossover = phase_margin(freq, magnitude * np.exp(1j * phase))
+    fraction = math.log(2) / math.log(4)
+    assert crossover == pytest.approx(10 ** (7 + fraction), rel=1e-12)
+    assert margin == pytest.approx(80 - 10 * fraction, rel=1e-12)
+
+
 def test_phase_margin_takes_first_crossing():
     freq = np.array([1, 10, 100, 1000, 10000], dtype=float)
     magnitude = np.array([10, 0.5, 2, 0.1, 0.01])
