@@ -87,11 +87,4 @@ XCCP VDD VCP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=20 ad=5.8 as=5.8 pd=40.5
 XRP IPRE VBP VSS sky130_fd_pr__res_high_po W=0.35 L=500
 XCP VDD VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* WIRE LOADS
-cw_in IN VSS 30f
-cw_f F VSS 20f
-cw_out OUT VSS 20f
-cw_p P VSS 5f
-cw_gfp GFP VSS 5f
-
 .ends khasp_preamp
