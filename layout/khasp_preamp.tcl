@@ -93,7 +93,7 @@ proc gatebar {name side j0 j1 {extra 0}} {
     rect m1 [expr {[gate $name $j0] - $half}] $y0 [expr {[gate $name $j1] + $half}] $y1
     return [expr {$side > 0 ? $y1 - 0.2 : $y0 + 0.2}]
 }
-# Whole device under one metal sheet, for dummies and MOS capacitors' plates.
+# Whole device under one metal sheet, for the dummies
 proc sheet {name} {
     lassign $::dev($name) cx cy w l nf
     lassign [pad $name 1] y0 y1
@@ -122,12 +122,13 @@ place res_high_po_1p41 xrsp 15.4 3.0 l 56.5 guard 0
 set xrsa_x 13.905
 set xrsp_x 16.105
 
-# Degeneration array: 33 XRS2 and XRSB (index 18) under the NMOS mirror family
+# Degeneration array under the NMOS family: 33 XRS2 and XRSB (index 18)
 place res_high_po_1p41 xrarray 20.11 3.0 l 28.5 nx 34 guard 0
 proc unit_resistor {i} { return [expr {20.815 + $i * 1.89}] }
 set xrsb 18
 
-# H CHANNELS
+# ROUTING TRACKS
+# Horizontal m2 between XM1 and the VDD well, and two under the resistors.
 set track(NB) 88.6
 set track(VBN) 89.4
 set track(VCP) 89.4
@@ -265,9 +266,8 @@ foreach {k j} {0 0 102 101} {
         rect m1 [expr {$x - 0.115 * ($k == 0 ? 1 : -1)}] $y0 [expr {[gate xm1 $j] + 0.155 * ($k == 0 ? 1 : -1)}] $y1
     }
 }
-foreach {ring x} [list [expr {18.79}] [strip xm1 0] [expr {$in_x * 2 - 18.79}] [strip xm1 102]] {
-    rect m1 [expr {$ring - 0.145}] [expr {$in_y - 2.0}] [expr {$x + 0.115}] [expr {$in_y + 2.0}]
-    rect m1 [expr {$x - 0.115}] [expr {$in_y - 2.0}] [expr {$ring + 0.145}] [expr {$in_y + 2.0}]
+foreach {ring x} [list 18.79 [strip xm1 0] [expr {$in_x * 2 - 18.79}] [strip xm1 102]] {
+    rect m1 [expr {min($ring - 0.145, $x - 0.115)}] [expr {$in_y - 2.0}] [expr {max($ring + 0.145, $x + 0.115)}] [expr {$in_y + 2.0}]
     mcon $ring $in_y 0.17 3.6
 }
 
@@ -287,7 +287,6 @@ foreach x {28 36 68 76} {
 set row_p 102.0
 proc column {p} { return [expr {52.0 + 2.4 * ($p - 9)}] }
 set order {dummy xm4 xm4 xm4 xm4 xm4 xm4 xmpb xmpn xmpc xmpn xmpb xm4 xm4 xm4 xm4 xm4 xm4 dummy}
-set loads {}
 for {set p 0} {$p < 19} {incr p} {
     set name [lindex $order $p]_p$p
     mos pfet_01v8_lvt $name [column $p] $row_p 9 1
@@ -299,7 +298,6 @@ for {set p 0} {$p < 19} {incr p} {
     }
     via1 [strip $name 0] [expr {$row_p + 2.0}] 0.26 0.8
     if {[string match xm4* $name]} {
-        lappend loads $name
         via1 [strip $name 1] [expr {$row_p - 2.0}] 0.26 0.8
     }
     if {[string match xm4* $name] || [string match xmpc* $name]} {
