@@ -530,14 +530,46 @@ via2 $vss_x $vss_line
 via2 115.4 $vss_line
 via2 180.2 $vss_line
 
-# One line per unit: bottom plate, then top plate to its bus
-lassign [mim xcl1 1 1] cx cy; via2 [expr {$cx + 2.4}] $vss_line; via4 [expr {$cx - 0.73}] $cy; vwire m5 [expr {$cx - 0.73}] $load_y $cy 1.6
-lassign [mim xcf1 2 1] cx cy; via2 [expr {$cx + 2.4}] $out_line; via4 [expr {$cx - 0.73}] $cy; vwire m5 [expr {$cx - 0.73}] $cy $fb_y 1.6
-lassign [mim xcf2 3 1] cx cy; via2 [expr {$cx + 2.4}] $out_line; via4 [expr {$cx - 0.73}] $cy; vwire m5 [expr {$cx - 0.73}] $cy $fb_y 1.6
-lassign [mim xcl2 4 1] cx cy; via2 [expr {$cx + 2.4}] $vss_line; via4 [expr {$cx - 0.73}] $cy; vwire m5 [expr {$cx - 0.73}] $load_y $cy 1.6
-lassign [mim xcf3 5 1] cx cy; via2 [expr {$cx + 2.4}] $out_line; via4 [expr {$cx - 0.73}] $cy; vwire m5 [expr {$cx - 0.73}] $cy $fb_y 1.6
-lassign [mim xcf4 6 1] cx cy; via2 [expr {$cx + 2.4}] $out_line; via4 [expr {$cx - 0.73}] $cy; vwire m5 [expr {$cx - 0.73}] $cy $fb_y 1.6
-lassign [mim xcl3 7 1] cx cy; via2 [expr {$cx + 2.4}] $vss_line; via4 [expr {$cx - 0.73}] $cy; vwire m5 [expr {$cx - 0.73}] $load_y $cy 1.6
+# Top plate strap on m5 from a unit to the bus at y
+proc strap {cx cy y} {
+    via4 [expr {$cx - 0.73}] $cy
+    vwire m5 [expr {$cx - 0.73}] $cy $y 1.6
+}
+
+# XCL1
+lassign [mim xcl1 1 1] cx cy
+via2 [expr {$cx + 2.4}] $vss_line
+strap $cx $cy $load_y
+
+# XCF1
+lassign [mim xcf1 2 1] cx cy
+via2 [expr {$cx + 2.4}] $out_line  ;# bottom plate to OUT
+strap $cx $cy $fb_y                ;# top plate to FB
+
+# XCF2
+lassign [mim xcf2 3 1] cx cy
+via2 [expr {$cx + 2.4}] $out_line  ;# bottom plate to OUT
+strap $cx $cy $fb_y                ;# top plate to FB
+
+# XCL2
+lassign [mim xcl2 4 1] cx cy
+via2 [expr {$cx + 2.4}] $vss_line
+strap $cx $cy $load_y
+
+# XCF3
+lassign [mim xcf3 5 1] cx cy
+via2 [expr {$cx + 2.4}] $out_line  ;# bottom plate to OUT
+strap $cx $cy $fb_y                ;# top plate to FB
+
+# XCF4
+lassign [mim xcf4 6 1] cx cy
+via2 [expr {$cx + 2.4}] $out_line  ;# bottom plate to OUT
+strap $cx $cy $fb_y                ;# top plate to FB
+
+# XCL3
+lassign [mim xcl3 7 1] cx cy
+via2 [expr {$cx + 2.4}] $vss_line
+strap $cx $cy $load_y
 
 # Load tops back down to the OUT line, west of the array
 hwire m5 $load_y 105.7 [expr {$east + 205.3}] 1.6
