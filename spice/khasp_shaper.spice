@@ -94,13 +94,4 @@ XMNP VCP NB VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=11.58 ps=
 XMPP VCP VCP PCR VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRPC VDD PCR VSS sky130_fd_pr__res_high_po W=0.35 L=26
 
-* WIRE LOADS
-cw_sum SUM VSS 10f
-cw_out OUT VSS 15f
-cw_gb GB VSS 5f
-cw_fa FA VSS 5f
-cw_fb2 FB2 VSS 5f
-cw_tail TAIL VSS 5f
-cw_yb YB VSS 5f
-
 .ends khasp_shaper
