@@ -30,13 +30,15 @@ XMPRE8 pre_mid vbn VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=9 ad=0.87 as=0.87 pd=6.
 XMPRE9 pre_mid vbn VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=9 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMPRE10 pre_mid vbn VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=9 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-* ISHA 10 UA
-XMSHAC ISHA IREF sha_mid VSS sky130_fd_pr__nfet_01v8 W=15 L=1.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
+* ISHA 14 UA
+XMSHAC ISHA IREF sha_mid VSS sky130_fd_pr__nfet_01v8 W=21 L=1.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
 XMSHA1 sha_mid vbn VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=9 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMSHA2 sha_mid vbn VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=9 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMSHA3 sha_mid vbn VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=9 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMSHA4 sha_mid vbn VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=9 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMSHA5 sha_mid vbn VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=9 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMSHA6 sha_mid vbn VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=9 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMSHA7 sha_mid vbn VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=9 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * IBUF 10 UA
 XMBUFC IBUF IREF buf_mid VSS sky130_fd_pr__nfet_01v8 W=15 L=1.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
