@@ -35,8 +35,31 @@ RTP TP_DRIVE TP 1k
 CDET IN 0 {cdet}
 VSTRIP STRIP IN 0
 
-* SAMPLING SWITCH AND CELL
-* transmission gate held closed, then the 1 pF pipeline cell
-XSAMPLE_N OUT VDD CELL VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSAMPLE_P CELL VSS OUT VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* WRITE SWITCH AND CELL
+* The pipeline's write switch and its 1 pF cell, held closed through 100 Ohm. With
+* write_clock = 1 it writes at 40 MHz instead, as the first of the write bench's two cells,
+* closed for write_width between write_edge edges and open while the second cell writes.
+.param write_clock=0 write_period=25n write_edge=0.3n write_gap=0.5n write_first=10n
+.param write_width={write_period/2 - 2*write_edge - write_gap}
+.param write_open={write_period - write_width - 2*write_edge}
+* A held switch gets its first edge 1 s out, past the end of every run, because a pulse
+* source breaks the time step at each edge even when its two levels are equal.
+.param write_start={write_first + (1 - write_clock)}
+VWRITE WRITE_DRIVE 0 pulse({vdd} {(1 - write_clock)*vdd} {write_start} {write_edge} {write_edge}
++ {write_open} {write_period})
+VHOLD HOLD_DRIVE 0 pulse(0 {write_clock*vdd} {write_start} {write_edge} {write_edge}
++ {write_open} {write_period})
+RWRITE WRITE_DRIVE WRITE 100
+RHOLD HOLD_DRIVE HOLD 100
+XSAMPLE OUT CELL WRITE HOLD VDD VSS write_switch
 XCELL CELL VSS sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2
+
+.subckt write_switch SIGNAL CELL WRITE HOLD VDD VSS
+* Sized at ss_cold, where OUT spans 0.92 to 1.35 V and the nfet is nearly off, so the
+* pfet carries the write and is weakest at the low end. 8 and 16 um keep the gate under
+* 1.4 kOhm over that range, and 1 pF settles to 0.1% within the 11.4 ns write.
+* Regular devices are in weak inversion at the low end (19 kOhm with a 64 um pfet), and
+* the width they would need leaves a large signal-dependent charge on the cell.
+XSAMPLE_N SIGNAL WRITE CELL VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=0.15 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSAMPLE_P SIGNAL HOLD CELL VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16
+.ends write_switch

@@ -196,6 +196,43 @@ def mean_over(time, v, t0, t1):
     return _trapezoid(x, y) / (t1 - t0)
 
 
+# SAMPLES AND EXCURSIONS
+
+def sample(time, v, instants):
+    """Values of v at the given instants, interpolated linearly between time points."""
+    time, v = _waveform(time, v, "sample")
+    instants = np.atleast_1d(np.asarray(instants, dtype=float))
+    if instants.size == 0:
+        raise MeasureError("sample: no instants")
+    if not np.all(np.isfinite(instants)):
+        raise MeasureError("sample: an instant is NaN or inf")
+    outside = (instants < time[0]) | (instants > time[-1])
+    if np.any(outside):
+        raise MeasureError(f"sample: instant {instants[outside][0]:g} s lies outside the record "
+                           f"[{time[0]:g}, {time[-1]:g}] s")
+    return np.interp(instants, time, v)
+
+
+def largest_excursion(time, v, base, t0, t1):
+    """Largest |v - base| over [t0, t1].
+
+    Returns (time of the excursion in s, excursion in V with its sign).
+    """
+    time, v = _waveform(time, v, "excursion")
+    _finite("excursion", base=base, t0=t0, t1=t1)
+    if not t1 > t0:
+        raise MeasureError(f"excursion: empty window [{t0:g}, {t1:g}] s")
+    if t0 < time[0] or t1 > time[-1]:
+        raise MeasureError(f"excursion: window [{t0:g}, {t1:g}] s lies outside the record "
+                           f"[{time[0]:g}, {time[-1]:g}] s")
+
+    inside = (time > t0) & (time < t1)
+    x = np.concatenate(([t0], time[inside], [t1]))
+    y = np.concatenate(([np.interp(t0, time, v)], v[inside], [np.interp(t1, time, v)])) - base
+    index = int(np.argmax(np.abs(y)))
+    return float(x[index]), float(y[index])
+
+
 # PULSE FIGURES
 
 BASELINE_WINDOW = 20e-9  # s before the strip current starts

@@ -10,6 +10,8 @@ from khasp.measure import MeasureError, column, read_scalars, read_table
 
 STARTUP_TOLERANCE = 1e-3     # V, on the preamplifier output and OUT
 PREAMP_OFFSET_LIMIT = 5e-3   # V, preamplifier output against IN at the operating point
+OPENING_SETTLE = 1e-9        # s after a write switch's opening edge, when its cell is read again
+HELD_TOLERANCE = 1e-3        # V, held cell against OUT before the strip current
 
 
 def run_folder():
@@ -30,6 +32,14 @@ def signed_charge(folder):
     if electrons == 0:
         raise MeasureError(f"{folder / 'charge.txt'}: charge is zero")
     return electrons
+
+
+def read_setup(path, names):
+    values = read_scalars(path)
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise MeasureError(f"{path}: no value for {', '.join(missing)}")
+    return values
 
 
 def pulse_of(table, node, electrons):
@@ -176,6 +186,86 @@ def calib(folder):
         show("peak_mv", magnitude * 1e3)
 
 
+def cell_amplitudes(time, cell, instants, edge):
+    """Amplitude of one cell between two openings of its switch, before and after each opening."""
+    before = measure.sample(time, cell, instants)
+    after = measure.sample(time, cell, instants + edge + OPENING_SETTLE)
+    return before[1] - before[0], after[1] - after[0]
+
+
+def write(folder):
+    setup = read_setup(folder / "write_setup.txt",
+                       ("write_period", "write_edge", "opening_first", "opening_second"))
+    electrons = signed_charge(folder)
+    polarity = 1 if electrons > 0 else -1
+    held = read_table(folder / "write_held.txt")
+    clocked = read_table(folder / "write_clocked.txt")
+
+    # Reference from the held switch
+    held_time = column(held, "time")
+    reference = column(held, "v(cell)")
+    t_start = measure.strip_start(held_time, column(held, "i(vstrip)"))
+    _, offset = measure.largest_excursion(held_time, reference - column(held, "v(out)"), 0,
+                                          held_time[0], t_start)
+    if abs(offset) > HELD_TOLERANCE:
+        raise MeasureError(f"write: held cell is {offset * 1e3:.3g} mV from OUT before the strip "
+                           "current, so its switch was not held closed")
+    base = measure.baseline(held_time, reference, t_start)
+    t_peak, _ = measure.peak(held_time, reference, polarity, t_start, base)
+
+    clocked_time = column(clocked, "time")
+    period, edge = setup["write_period"], setup["write_edge"]
+    if not (period > 0 and 0 < edge < period):
+        raise MeasureError(f"write: period {period!r} s and edge {edge!r} s do not make a clock")
+
+    # Both cells against the reference
+    errors = []
+    changes = []
+    for vector, first in (("v(cell)", setup["opening_first"]),
+                          ("v(cell_second)", setup["opening_second"])):
+        openings = first + period * np.arange(int((clocked_time[-1] - first) // period) + 1)
+        before_strip = openings[openings < t_start]
+        if len(before_strip) == 0:
+            raise MeasureError(f"write: {vector} has no opening before the strip current "
+                               f"({t_start * 1e9:g} ns)")
+        instants = np.array([before_strip[-1], openings[np.argmin(np.abs(openings - t_peak))]])
+
+        held_amplitude = float(np.diff(measure.sample(held_time, reference, instants))[0])
+        if not polarity * held_amplitude > 0:
+            raise MeasureError(f"write: held cell moves {held_amplitude * 1e3:.3g} mV between "
+                               f"{instants[0] * 1e9:g} and {instants[1] * 1e9:g} ns, so there "
+                               "is no pulse to compare")
+        written, after = cell_amplitudes(clocked_time, column(clocked, vector), instants, edge)
+        errors.append(abs(written - held_amplitude) / abs(held_amplitude) * 100)
+        changes.append((after - written) / written * 100)
+
+    show("write_error_pct", max(errors))
+    show("opening_change_pct", max(changes, key=abs))
+
+
+def supply(folder):
+    setup = read_setup(folder / "supply_setup.txt", ("vdd_step_at", "vss_step_at"))
+    electrons = signed_charge(folder)
+    table = read_table(folder / "supply.txt")
+    time = column(table, "time")
+    out = column(table, "v(out)")
+    figures = pulse_of(table, "v(out)", electrons)
+    volts_per_electron = figures["peak_mv"] * 1e-3 / abs(electrons)
+    show("gain_mv_per_ke", figures["gain_mv_per_ke"])
+
+    t_strip = measure.strip_start(time, column(table, "i(vstrip)"))
+    steps = (("vdd", setup["vdd_step_at"], setup["vss_step_at"]),
+             ("vss", setup["vss_step_at"], t_strip))
+    for supply_name, t_step, t_next in steps:
+        if not t_step < t_next:
+            raise MeasureError(f"supply: the {supply_name.upper()} step at {t_step * 1e9:g} ns "
+                               f"does not come before the next event at {t_next * 1e9:g} ns")
+        base = measure.baseline(time, out, t_step)
+        _, excursion = measure.largest_excursion(time, out, base, t_step, t_next)
+        show(f"{supply_name}_step_mv", excursion * 1e3)
+        show(f"{supply_name}_step_e", abs(excursion) / volts_per_electron)
+
+
 BENCHES = {
     "pulse": pulse,
     "linearity": linearity,
@@ -186,6 +276,8 @@ BENCHES = {
     "startup": startup,
     "power": power,
     "calib": calib,
+    "write": write,
+    "supply": supply,
 }
 
 

@@ -5,8 +5,8 @@ import numpy as np
 import pytest
 
 from khasp.measure import (MeasureError, baseline, read_scalars, column, enc, half_charge_time, line_fit,
-                           mean_over, middlebrook, peak, phase_margin, pulse_figures, read_table,
-                           settle_time, strip_start)
+                           largest_excursion, mean_over, middlebrook, peak, phase_margin, pulse_figures,
+                           read_table, sample, settle_time, strip_start)
 
 CASES = Path(__file__).parent / "cases"
 TIME = np.linspace(0, 400e-9, 4001)  # 0.1 ns step
@@ -341,6 +341,41 @@ def test_mean_over_bad_window_raises(t0, t1):
     time = np.linspace(0, 10e-9, 11)
     with pytest.raises(MeasureError, match="mean_over"):
         mean_over(time, np.ones_like(time), t0, t1)
+
+
+# SAMPLES AND EXCURSIONS
+
+def test_sample_between_time_points():
+    time = np.array([0, 1, 3, 4], dtype=float) * 1e-9
+    v = np.array([1.0, 1.2, 0.8, 0.9])
+    np.testing.assert_allclose(sample(time, v, [0.5e-9, 2.5e-9, 4e-9]), [1.1, 0.9, 0.9], rtol=1e-12)
+
+
+@pytest.mark.parametrize("instant", [-0.1e-9, 4.1e-9, math.nan])
+def test_sample_outside_record_raises(instant):
+    time = np.array([0, 1, 3, 4], dtype=float) * 1e-9
+    with pytest.raises(MeasureError, match="sample"):
+        sample(time, np.ones_like(time), [1e-9, instant])
+
+
+@pytest.mark.parametrize("first, second", [(2e-3, -3e-3), (-3e-3, 2e-3)])
+def test_largest_excursion_of_either_sign(first, second):
+    out = BASE + cr_rc(TIME, 110e-9, 5e-9, 2, first) + cr_rc(TIME, 250e-9, 5e-9, 2, second)
+    when, excursion = largest_excursion(TIME, out, BASE, 100e-9, 350e-9)
+    assert excursion == pytest.approx(-3e-3, rel=1e-6)
+    assert when == pytest.approx(120e-9 if first < 0 else 260e-9, abs=0.05e-9)
+
+
+def test_largest_excursion_keeps_to_its_window():
+    out = BASE + cr_rc(TIME, 110e-9, 5e-9, 2, 2e-3) + cr_rc(TIME, 250e-9, 5e-9, 2, -3e-3)
+    _, excursion = largest_excursion(TIME, out, BASE, 100e-9, 200e-9)
+    assert excursion == pytest.approx(2e-3, rel=1e-6)
+
+
+@pytest.mark.parametrize("t0, t1", [(-1e-9, 100e-9), (300e-9, 401e-9), (200e-9, 200e-9)])
+def test_largest_excursion_bad_window_raises(t0, t1):
+    with pytest.raises(MeasureError, match="excursion"):
+        largest_excursion(TIME, np.full_like(TIME, BASE), BASE, t0, t1)
 
 
 # SCALAR FILES
