@@ -1,6 +1,6 @@
 KHASP supply: 10 mV steps on VDD and then VSS with VDDI quiet, then a 24,000 e strip pulse
 .param cdet=10p electrons=24000
-.param trim3=1 trim2=0 trim1=0 trim0=0 cal_step=0
+.param code=8 cal_step=0
 .param ramp=1u start=1
 * Each step comes 3 us after the last event, so the VREF_SH filter (0.8 us) has settled.
 * The first waits for the end of the fixture's supply ramp, which still has time points

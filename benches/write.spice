@@ -1,6 +1,6 @@
 KHASP write: 24,000 e strip pulse written at 40 MHz into two alternating 1 pF cells
 .param cdet=10p electrons=24000
-.param trim3=1 trim2=0 trim1=0 trim0=0 cal_step=0
+.param code=8 cal_step=0
 .param ramp=1u start=1
 .include ../spice/khasp_channel.spice
 .include khasp_fixture.spice
