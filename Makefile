@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LAYOUTS := $(wildcard layout/khasp_*.tcl)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: setup pulse test pytest layout signoff blocks crossed vddi trim
+.PHONY: setup pulse test pytest layout pictures signoff blocks crossed vddi trim
 
 setup:
 	$(PYTHON) -m pip install --quiet --requirement requirements.txt
@@ -26,6 +26,14 @@ layout:
 	  $(MAGIC) $$script </dev/null >build/gds/$$cell.log 2>&1; \
 	  test -s build/gds/$$cell.gds || { echo "layout: $$script wrote no GDS, see build/gds/$$cell.log" >&2; exit 1; }; \
 	  echo "layout: build/gds/$$cell.gds"; \
+	done
+
+# The committed pictures in doc/ are made by this target from the GDS of `make layout`.
+pictures: layout
+	@for script in $(LAYOUTS); do \
+	  cell=$$(basename $$script .tcl); \
+	  klayout -zz -r layout/picture.py -rd gds=build/gds/$$cell.gds -rd png=doc/$$cell.png || exit 1; \
+	  echo "pictures: doc/$$cell.png"; \
 	done
 
 signoff:

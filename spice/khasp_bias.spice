@@ -31,7 +31,7 @@ XMPRE9 pre_mid vbn VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=9 ad=0.87 as=0.87 pd=6.
 XMPRE10 pre_mid vbn VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=9 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * ISHA 14 UA
-XMSHAC ISHA IREF sha_mid VSS sky130_fd_pr__nfet_01v8 W=21 L=1.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XMSHAC ISHA IREF sha_mid VSS sky130_fd_pr__nfet_01v8 W=21 L=1.5 ad=6.09 as=6.09 pd=42.58 ps=42.58
 XMSHA1 sha_mid vbn VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=9 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMSHA2 sha_mid vbn VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=9 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMSHA3 sha_mid vbn VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=9 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -71,8 +71,8 @@ XMPOUT2 vbn_trim vbp VDD VDD sky130_fd_pr__pfet_01v8_lvt W=3 L=8 ad=0.87 as=0.87
 XMPOUT3 vbn_trim vbp VDD VDD sky130_fd_pr__pfet_01v8_lvt W=3 L=8 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * TRIM REFERENCE
-XMTREFC vbn_trim IREF tref_mid VSS sky130_fd_pr__nfet_01v8 W=1.35 L=1.5 ad=0.39 as=0.39 pd=3.28 ps=3.28 $ cascode, 8 units
-XMTREF1 tref_mid vbn_trim VSS VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ trim unit, 0.15 uA
+XMTREFC vbn_trim IREF tref_mid VSS sky130_fd_pr__nfet_01v8 W=1.52 L=1.5 ad=0.44 as=0.44 pd=3.62 ps=3.62 $ cascode, 9 units
+XMTREF1 tref_mid vbn_trim VSS VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ trim unit, 0.13 uA
 XMTREF2 tref_mid vbn_trim VSS VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
 XMTREF3 tref_mid vbn_trim VSS VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
 XMTREF4 tref_mid vbn_trim VSS VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
@@ -80,8 +80,9 @@ XMTREF5 tref_mid vbn_trim VSS VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as
 XMTREF6 tref_mid vbn_trim VSS VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
 XMTREF7 tref_mid vbn_trim VSS VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
 XMTREF8 tref_mid vbn_trim VSS VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMTREF9 tref_mid vbn_trim VSS VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
 
-* IFS BASE 1.2 UA
+* IFS BASE 1.07 UA
 XMBASEC IFS IREF base_mid VSS sky130_fd_pr__nfet_01v8 W=1.35 L=1.5 ad=0.39 as=0.39 pd=3.28 ps=3.28
 XMBASE1 base_mid vbn_trim VSS VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
 XMBASE2 base_mid vbn_trim VSS VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
@@ -92,7 +93,7 @@ XMBASE6 base_mid vbn_trim VSS VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as
 XMBASE7 base_mid vbn_trim VSS VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
 XMBASE8 base_mid vbn_trim VSS VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
 
-* IFS TRIM3 1.2 UA
+* IFS TRIM3 1.07 UA
 * The switch is placed above the cascode to keep its drop away from the
 * mirror drain. An open branch collapses to VSS and draws no current.
 XMBIT3S IFS TRIM3 bit3_top VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -106,7 +107,7 @@ XMBIT3_6 bit3_mid vbn_trim VSS VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 a
 XMBIT3_7 bit3_mid vbn_trim VSS VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
 XMBIT3_8 bit3_mid vbn_trim VSS VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
 
-* IFS TRIM2 0.6 UA
+* IFS TRIM2 0.53 UA
 XMBIT2S IFS TRIM2 bit2_top VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMBIT2C bit2_top IREF bit2_mid VSS sky130_fd_pr__nfet_01v8 W=1.35 L=3 ad=0.39 as=0.39 pd=3.28 ps=3.28 $ cascode L doubles as the current halves
 XMBIT2_1 bit2_mid vbn_trim VSS VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
@@ -114,13 +115,13 @@ XMBIT2_2 bit2_mid vbn_trim VSS VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 a
 XMBIT2_3 bit2_mid vbn_trim VSS VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
 XMBIT2_4 bit2_mid vbn_trim VSS VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
 
-* IFS TRIM1 0.3 UA
+* IFS TRIM1 0.27 UA
 XMBIT1S IFS TRIM1 bit1_top VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMBIT1C bit1_top IREF bit1_mid VSS sky130_fd_pr__nfet_01v8 W=1.35 L=6 ad=0.39 as=0.39 pd=3.28 ps=3.28
 XMBIT1_1 bit1_mid vbn_trim VSS VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
 XMBIT1_2 bit1_mid vbn_trim VSS VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
 
-* IFS TRIM0 0.15 UA
+* IFS TRIM0 0.13 UA
 XMBIT0S IFS TRIM0 bit0_top VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMBIT0C bit0_top IREF bit0_mid VSS sky130_fd_pr__nfet_01v8 W=1.35 L=12 ad=0.39 as=0.39 pd=3.28 ps=3.28
 XMBIT0_1 bit0_mid vbn_trim VSS VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78

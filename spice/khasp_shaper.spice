@@ -44,7 +44,7 @@ XMD8 D8 VSS D9 VGR sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 ad=0.1218 as=0.1218 p
 XMD9 D9 VSS VGR VGR sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * MFS REPLICA
-* nine Mfs copies share IFS (2.4 uA at code 8); the low density keeps VGR
+* nine Mfs copies share IFS (2.13 uA at code 8); the low density keeps VGR
 * 0.35 V under VDD at ss
 XMR0 VGR VGR VREF_SH VREF_SH sky130_fd_pr__nfet_01v8_lvt W=0.42 L=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMR1 VGR VGR VREF_SH VREF_SH sky130_fd_pr__nfet_01v8_lvt W=0.42 L=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -66,7 +66,7 @@ XMNS VREF_SH RK VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 
 XCR VSS VGR VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * INPUT PAIR
-* SUM against VREF_SH, 20 uA each; gm sets the closed-loop pole tau_2
+* SUM against VREF_SH, 28 uA each; gm sets the closed-loop pole tau_2
 XM1A FA SUM TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=40 L=0.5 nf=8 ad=5.8 as=5.8 pd=42.32 ps=42.32
 XM1B FB2 VREF_SH TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=40 L=0.5 nf=8 ad=5.8 as=5.8 pd=42.32 ps=42.32
 XMT TAIL ISHA VDD VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=1 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32
