@@ -5,10 +5,14 @@ The plan of the channel was reviewed before any circuit was drawn, by reading th
 specification and the plan and working failing cases by hand. A second reading of the
 plan added two cases (S1 and S2). The first-cut circuits then changed the plan in a few
 places, and those changes were reviewed by a reviewer who had no part in them, with
-simulations of a copy of the project (rows V1 to V6). The table keeps every finding with its severity, the
-fix that went into the design, and the run that now covers it. Figures name the run
-that made them; "schematic" means the transistor netlists of the five blocks with
-estimated wire loads, run through ``signoff sim`` at the corner named.
+simulations of a copy of the project (rows V1 to V6). The first-cut channel was then
+run through cases that no bench held, and the change that answers them was read by one
+reviewer (rows L1 to L3 and C1 to C5). The crossed corners added rows X1 to X3. The
+table keeps every finding with its severity, the fix that went into the design, and the
+run that now covers it. Figures name the run that made them. "Schematic" means the
+transistor netlists of the five blocks with estimated wire loads; "extracted core"
+means the preamplifier and the shaper as extracted by signoff from their layouts, with
+the other three blocks as schematics.
 
 .. list-table::
    :header-rows: 1
@@ -80,8 +84,8 @@ estimated wire loads, run through ``signoff sim`` at the corner named.
        its ceiling.
      - moderate
      - IFS is a base current plus binary branches, 0.5 to 1.44 times nominal.
-     - Trim sweep record (codes 0, 8 and 15 at tt and ss_cold): not built yet, listed in
-       signoff/pending.
+     - Trim sweep record (codes 0, 8 and 15 at tt and ss_cold), ``make trim``, recorded
+       in the design notes.
    * - R10
      - Pile-up at high occupancy is invisible to a polynomial model.
      - moderate
@@ -113,8 +117,8 @@ estimated wire loads, run through ``signoff sim`` at the corner named.
      - moderate
      - Mfs shortened to L = 6 um with nine replicas. Weak inversion (L = 2 um) made the
        polarities agree but raised linearity to 3.6%, and a two-unit Cf2 slowed the
-       peaking time past 25 ns, so both were dropped (design notes). Linearity is 1.87%
-       at ss_cold, a thin margin kept open for the corner work.
+       peaking time past 25 ns, so both were dropped (design notes). Linearity is 1.64%
+       at ss_cold on the extracted core (``signoff run signoff/khasp.toml``).
      - ``linearity`` row at every corner.
    * - V2
      - The peaking time at ss_hot was 0.1 ns inside the row, and a 10 mV offset of the
@@ -147,4 +151,92 @@ estimated wire loads, run through ``signoff sim`` at the corner named.
      - minor
      - Comment corrected.
      - none needed
-
+   * - L1
+     - A 10 mV step with a 1 ns edge on the shared VDD moved OUT by -539 mV at tt,
+       because the source of the pfet input is the reference of IN while the strip is
+       referenced to ground.
+     - serious
+     - The input device, its DC replica, the Mfp replica mirror and the deep n-wells
+       under Mfp and its replica are on their own pin, VDDI. Every bench feeds VDDI, VDD
+       and VSS each through 1 Ohm from a source of its own.
+     - Supply bench, held by the project's row ``supply_rejection`` (VDD step at most
+       2,400 e): at most 1,501 e at ss_hot (``signoff run signoff/khasp.toml``,
+       extracted core).
+   * - L2
+     - The fixture's regular transmission gate, clocked at 40 MHz into two 1 pF cells,
+       wrote 12% less than the continuous output at the peak, because it is weak at OUT's
+       baseline.
+     - serious
+     - Write switch of nfet_01v8_lvt (W 8 um, L 0.15 um) and pfet_01v8_lvt (W 16 um,
+       L 0.35 um), held closed in every bench's fixture.
+     - Write bench, held by the project's row ``write_error`` (at most 2%): at most
+       1.09% at ss_hot (``signoff run signoff/khasp.toml``, extracted core).
+   * - L3
+     - The hold capacitors on GFP and VGR were off nfets with the drain on the node, so
+       they added only junction capacitance.
+     - serious
+     - Both are MOS capacitors with the gate on the node and the rest on VSS.
+     - ``startup``, ``mfs_gate_settle`` and the pulse rows at every corner.
+   * - C1
+     - At ss_cold a regular gate cannot write OUT's range (0.92 to 1.35 V there).
+     - serious
+     - The lvt switch of L2, sized at ss_cold. The written amplitude is compared before
+       the switch opens; the opening's own charge injection (2.9 to 4.9%) is printed and
+       belongs to the pipeline's switch.
+     - ``write_error`` at every corner; 0.78% at -96,000 e and 0.98% at +96,000 e at
+       ss_cold (``signoff sim signoff/khasp.toml write --corner ss_cold --at
+       electrons=-96000,96000``, schematic).
+   * - C2
+     - With the Mfp replica mirror on VDD and its input copy on VDDI, the replica gate
+       lost every millivolt by which VDDI exceeded VDD.
+     - serious
+     - The replica mirror (XMPF, XMPG) is on VDDI, and ``replica_headroom_fp`` now reads
+       VDDI less the replica gate.
+     - ``make vddi`` (VDDI 0.1 V above and below VDD, every corner), recorded in the
+       design notes; the headroom holds in all ten runs.
+   * - C3
+     - Deep n-wells on VDD would be forward-biased by their p-wells while VDDI rises
+       first.
+     - serious
+     - The deep n-wells under Mfp and its replicas are drawn on VDDI.
+     - Start-up bench in three orders (together, and each supply 10 us ahead), latest
+       59.2 us at ff_hot (extracted core). Magic extracts no well junctions, so the
+       p-well to deep n-well diode itself is not in the simulated netlist; the tie is
+       shown by the layout only.
+   * - C4
+     - A loop bench with ideal neighbours misstates each loop near crossover.
+     - moderate
+     - ``preamp_loop`` and ``shaper_loop`` are the channel's loop bench with one block
+       drawn and the others as transistor schematics.
+     - Phase-margin rows of ``signoff/khasp_preamp.toml`` and
+       ``signoff/khasp_shaper.toml``.
+   * - C5
+     - The benches' VSS was ideal.
+     - moderate
+     - VSS is fed through 1 Ohm like VDD, and the supply bench steps it by 10 mV.
+     - Supply bench prints ``vss_step_e``: 35,600 to 40,300 e. It is above 2,400 e, and
+       the design notes give its two paths. No row holds it.
+   * - X1
+     - Crossed corners (each process extreme at the other supply end, and the passives
+       against the transistors) were never run.
+     - moderate
+     - ``corners/khasp_crossed.toml`` adds eight crossed corners to the channel's
+       configuration; ``make crossed`` runs the pulse, loop, start-up, calibration and
+       linearity benches there.
+     - ``make crossed``, recorded in the design notes. No row failed there.
+   * - X2
+     - At ss_cold_hv and ff_cold_rc_high the shaper's loop read a phase margin of 440
+       degrees. Its return ratio leads through 180 degrees at a resonance near 30 kHz,
+       far below crossover, and the phase was unwrapped from 1 kHz.
+     - moderate
+     - The measurement reads the phase at crossover as a lag of 0 to 360 degrees, with a
+       unit test of such a resonance.
+     - ``make crossed``; the shaper's margin reads 80.9 and 79.7 degrees there.
+   * - X3
+     - With VDDI 0.1 V below VDD at ss_cold (VDDI at 1.52 V, below the specified supply
+       range) the input DC falls to 0.42 V, the NMOS cascode of the fold leaves
+       saturation and the gain drops to 1.74 mV per 1,000 e (extracted core).
+     - moderate
+     - None in this design. A lower fold node costs the sink its saturation at every
+       corner (design notes). VDDI must stay within the specified supply range.
+     - ``make vddi``, recorded in the design notes.

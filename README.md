@@ -4,7 +4,7 @@ KHASP is one channel of the charge-sensitive front end of a 128-channel silicon-
 readout chip in SKY130 at 1.8 V. A folded-cascode preamplifier integrates the strip
 charge on a MIM feedback capacitor, an active CR-RC shaper turns the step into a pulse
 that peaks about 20 ns after the charge arrives, and a pfet source follower drives the
-pipeline's sampling switch and 1 pF cell. A bias block makes every current from one
+pipeline's write switch and 1 pF cell. A bias block makes every current from one
 20 uA reference and sets the shaper's feedback with a 4-bit trim, and a test-charge
 injector puts a known charge of either polarity on the input.
 
@@ -13,6 +13,12 @@ the shaper). Each takes its gate voltage from a replica biased at the operating 
 its amplifier, so the resistance follows process and temperature, and the gate of Mfs
 is bootstrapped by half the output swing to keep the shaper linear.
 
+The input device has a supply of its own, VDDI. The source of the pfet input is the
+reference of IN while the strip is referenced to the detector, so any disturbance
+between VDDI and the strip's return is input charge (1 mV across 10 pF is about
+62,000 e). The chip gives VDDI its own pads. VDDI must stay within the specified supply
+range and within 0.1 V of VDD, and either supply may come up first.
+
 ```
                  CAL_H CAL_L TP
                     |    |   |
@@ -20,9 +26,9 @@ is bootstrapped by half the output swing to keep the shaper linear.
                  |    inject    |  one MIM unit, two transmission gates
                  +-------+------+
                          |
- strip, 10 pF -----------+-- IN --> preamp --> Cc --> SUM --> shaper --> buffer --> OUT --> switch, 1 pF
+ strip, 10 pF -----------+-- IN --> preamp --> Cc --> SUM --> shaper --> buffer --> OUT --> write switch, 1 pF
                                     Cf || Mfp                 Cf2 || Mfs   pfet SF
-                                       ^                          ^           ^
+                                    VDDI ^                        ^           ^
                                        | IPRE IFP                 | ISHA IFS  | IBUF
  IREF, TRIM3..0 ---------------> bias: cascoded mirrors, trim, VREF_SH = 0.34 VDD
 ```
@@ -30,65 +36,115 @@ is bootstrapped by half the output swing to keep the shaper linear.
 ## Results
 
 Every row of the specification, with the worst figure over the corners that ran. The
-figures come from `signoff run signoff/khasp.toml` on the transistor schematic (the five
-blocks with estimated wire loads), each bench at tt, ss_cold, ss_hot, ff_cold and ff_hot
-unless the row names fewer corners; the mismatch rows come from the 20-sample
-fixed-seed run at tt. Nothing is drawn or extracted yet, so no figure is from a layout.
-The verdict of that run is SIGNOFF OPEN: every binding row is met except
+figures come from `signoff run signoff/khasp.toml` on the extracted core: the
+preamplifier and the shaper extracted from their layouts by signoff (capacitance only),
+and the buffer, the bias block and the injector as transistor schematics with
+estimated wire loads. Each bench ran at tt, ss_cold, ss_hot, ff_cold and ff_hot unless
+the row names fewer corners, and the mismatch rows come from the 20-sample fixed-seed
+run at tt. The verdict of that run is SIGNOFF OPEN: every binding row is met except
 model_agreement, which waits for the model.
 
-| Row | Limit | Worst figure (run) | Status |
+| Row | Limit | Worst figure | Status |
 |---|---|---|---|
-| first_pulse | 48 to 72 mV at 24,000 e, tt | 58.9 mV (schematic, tt) | met |
-| main_function | 48 to 72 mV, either polarity | 54.7 mV at ff_hot, 63.5 mV at ss_cold (schematic, five corners) | met |
-| peaking_time | 15 to 25 ns | 15.2 ns at ff_cold, 24.3 ns at ss_hot (schematic, five corners) | met |
-| spill_over | at most 40% | 19.1% at ss_hot (schematic, five corners) | met |
-| enc | at most 1,800 e rms (.noise estimate) | 1,235 e at ff_hot (schematic, five corners) | met |
-| enc_typical (stretch) | at most 1,200 e rms at tt | 1,066 e (schematic, tt) | met |
-| gain | 2.0 to 3.0 mV per 1,000 e | 2.22 at ss_hot, 2.73 at ff_cold (schematic, five corners) | met |
-| linearity | at most 2% of full scale | 1.87% at ss_cold (schematic, five corners) | met |
-| preamp_phase_margin | at least 55 degrees at 0 and 30 pF | 66.1 degrees at ss_hot, 0 pF (schematic, five corners) | met |
-| shaper_phase_margin | at least 55 degrees at 0 and 30 pF | 75.7 degrees at ff_hot, 0 pF (schematic, five corners) | met |
-| startup | at most 100 us | 55.8 us at ff_hot (schematic, five corners) | met |
-| power | at most 2.8 mW at tt | 1.93 mW (schematic, tt) | met |
+| first_pulse | 48 to 72 mV at 24,000 e, tt | 58.8 mV | met |
+| main_function | 48 to 72 mV, either polarity | 53.2 mV at ff_hot, 63.7 mV at ss_cold | met |
+| peaking_time | 15 to 25 ns | 15.57 ns at ff_cold, 24.28 ns at ss_hot | met |
+| spill_over | at most 40% | 23.9% at ss_hot | met |
+| enc | at most 1,800 e rms (.noise estimate) | 1,240 e at ff_hot | met |
+| enc_typical (stretch) | at most 1,200 e rms at tt | 1,063 e | met |
+| gain | 2.0 to 3.0 mV per 1,000 e | 2.21 at ss_hot, 2.67 at ff_cold | met |
+| linearity | at most 2% of full scale | 1.64% at ss_cold | met |
+| preamp_phase_margin | at least 55 degrees at 0 and 30 pF | 65.9 degrees at ss_hot, 0 pF | met |
+| shaper_phase_margin | at least 55 degrees at 0 and 30 pF | 77.1 degrees at ff_hot, 30 pF | met |
+| startup | at most 100 us | 59.2 us at ff_hot | met |
+| power | at most 2.8 mW at tt | 1.98 mW | met |
 | model_agreement | model within 3% of the transistors | no model yet | pending |
-| gain_mismatch | 2.0 to 3.0 mV per 1,000 e in every sample | 2.39 to 2.51 (schematic, tt, 20 samples) | met |
-| baseline_spread (stretch) | sigma at most 10 mV | 8.7 mV (schematic, tt, 20 samples) | met |
+| gain_mismatch | 2.0 to 3.0 mV per 1,000 e in every sample | 2.36 to 2.52 | met |
+| baseline_spread (stretch) | sigma at most 10 mV | 6.0 mV | met |
 
-The project adds five rows of its own from the design reviews: the Mfs gate within
-2 mV of its replica, at least 0.15 V between VDD and each replica gate, and the
-preamplifier output and the Mfs gate each settled within 100 us of the supply ramp (the
-gate is the slower, 76.2 us at ss_hot). All five are met at the five corners.
+The project adds rows of its own from the design reviews, judged in the same run.
 
-Several margins are thin and are the next work on the corners: the peaking time at
-ff_cold, linearity at ss_cold and the gain at ff_cold. What is not built yet (the model
-and its bench, the drawn preamplifier and shaper, the layout and model faults, the trim
-sweep and the datasheet) stands in
-[signoff/pending](signoff/pending). The design review is kept in
+| Row | Limit | Worst figure |
+|---|---|---|
+| mfs_gate_offset | Mfs gate within 2 mV of its replica | under 0.1 uV |
+| replica_headroom_fp | VDDI less the Mfp replica gate at least 0.15 V | 0.29 V at ss_hot |
+| replica_headroom_fs | VDD less the Mfs replica gate at least 0.15 V | 0.39 V at ss_cold |
+| preamp_settle | preamplifier output settled within 100 us | 59.2 us at ff_hot |
+| mfs_gate_settle | Mfs gate settled within 100 us | 80.3 us at ss_hot |
+| write_error | 40 MHz write within 2% of the held switch | 1.09% at ss_hot |
+| supply_rejection | 10 mV VDD step at most 2,400 e | 1,501 e at ss_hot |
+
+The start-up figures are the latest of three power-up orders (together, and each supply
+10 us ahead of the other). The supply bench also prints the 10 mV VSS step, 35,600 to
+40,300 e, which no row holds; the design notes give its two paths. The write bench
+prints the change that the switch's own opening makes, 2.9 to 4.9%, which belongs to the
+pipeline's switch.
+
+The peaking time is the tightest row. Its spread from ff_cold to ss_hot is about 1.56,
+so it keeps 0.57 ns at ff_cold and 0.72 ns at ss_hot, short of the 0.75 ns wanted at
+both ends; the design notes keep the attempts, and the item stands in
+[signoff/pending](signoff/pending) with the model, its bench, the model's planted fault
+and the datasheet. The design review is kept in
 [doc/design_review.rst](doc/design_review.rst) and the failures met on the way in
 [doc/design_notes.rst](doc/design_notes.rst).
+
+## Drawn core
+
+The preamplifier and the shaper, each with its mirrors, are drawn by one Magic Tcl
+script each in `layout/`, from the kit's device generators. The input device is one
+interdigitated row of 100 fingers with a dummy at each end in its own guard ring, the
+current mirrors and the shaper's input pair and load are common-centroid, each block's
+MIM units form one array with dummies all round, and Mfp, Mfs and their replicas sit in
+isolated p-wells over deep n-wells (Mfp's on VDDI). Each block has a configuration of
+kind analog (`signoff/khasp_preamp.toml`, `signoff/khasp_shaper.toml`) that holds DRC,
+LVS, extraction and the phase margin of its own loop, on the channel's loop bench with
+that block drawn and the others as schematics.
+
+| Block | Area | Extracted wiring | Phase margin, worst | Verdict |
+|---|---|---|---|---|
+| khasp_preamp | 30,620 um2 | 1,697 fF | 66.7 degrees at ss_hot, 0 pF | SIGNOFF PASS |
+| khasp_shaper | 5,199 um2 | 527 fF | 77.3 degrees at ff_hot, 0 pF | SIGNOFF PASS |
+
+The areas, wiring and margins come from `signoff run signoff/khasp_preamp.toml` and
+`signoff run signoff/khasp_shaper.toml`. Both layouts pass the kit's KLayout deck and
+Magic's full rules with no error (antenna and density rules are not run), and both
+match their schematics in LVS. The preamplifier's configuration also plants a layout
+slip, one Cf unit whose bottom plate is not joined to OUT, which LVS catches. Metal, diffusion and poly of each layout, from
+`make pictures`:
+
+![preamplifier layout](doc/khasp_preamp.png)
+
+![shaper layout](doc/khasp_shaper.png)
 
 ## Running it
 
 On a fresh machine of this kind, from the repository's root:
 
 ```
-make pulse    # 24,000 e strip pulse at tt on the schematic, prints its figures
-make test     # pytest, then signoff run on every configuration in signoff/
+make pulse      # 24,000 e strip pulse at tt on the extracted core, prints its figures
+make layout     # draws both blocks into build/gds
+make test       # pytest, the layouts, then signoff run on every configuration in signoff/
+make pictures   # the layout pictures in doc/
+make crossed    # records outside CI: crossed corners,
+make vddi       #   VDDI 0.1 V above and below VDD,
+make trim       #   and trim codes 0, 8 and 15
 ```
 
-Both install the Python packages they need first (`requirements.txt`). `.ci/run` calls
-`make test` and prints the pending list.
+`make test` installs the Python packages it needs first (`requirements.txt`), and
+`.ci/run` calls it and prints the pending list. The records' figures are kept in the
+design notes.
 
 ## Tools
 
 | Tool | Use |
 |---|---|
 | ngspice 45 | every simulation |
-| SKY130 (sky130A under `$PDK_ROOT`) | device models, through the combined model library |
+| SKY130 (sky130A under `$PDK_ROOT`) | device models, through the combined model library, and the Magic device generators |
+| Magic | draws the layouts from the scripts in `layout/` |
+| KLayout | the layout pictures (`layout/picture.py`) |
 | Python 3.11 with numpy and pytest | measurement code (`khasp/measure.py`), post scripts (`khasp/post.py`) and their tests |
-| GNU make | the two commands above |
-| signoff | the project's sign-off: runs the benches at every corner and judges each row |
+| GNU make | the targets above |
+| signoff | the project's sign-off: DRC, LVS and extraction of the drawn blocks, and every row at every corner |
 
 `signoff run` ends with one verdict line. Only SIGNOFF PASS is signed off; SIGNOFF OPEN
 means that everything that failed is on the pending list.
@@ -98,8 +154,10 @@ means that everything that failed is on the pending list.
 | Path | Contents |
 |---|---|
 | spice/ | one block a file, and `khasp_channel.spice`, which joins them |
+| layout/ | the Magic scripts of the drawn blocks, and the picture script |
 | benches/ | ngspice decks of the channel, their fixture, and block benches |
+| corners/ | the crossed corners, a configuration outside CI |
 | khasp/ | measurement code and the benches' post scripts |
-| signoff/ | `khasp.toml`, the copy of the locked limits, and the pending list |
+| signoff/ | the three configurations, the copies of the locked limits, and the pending list |
 | tests/ | pytest, cases/, faults/ |
-| doc/ | design review and design notes |
+| doc/ | design review, design notes and the layout pictures |
