@@ -180,19 +180,25 @@ def _trapezoid(x, y):
 
 # SUPPLY AND WINDOW MEANS
 
-def mean_over(time, v, t0, t1):
-    """Time-weighted (trapezoidal) mean of v over [t0, t1]."""
-    time, v = _waveform(time, v, "mean_over")
-    _finite("mean_over", t0=t0, t1=t1)
+def _window(time, v, t0, t1, what):
+    """The samples of v inside [t0, t1], with values interpolated at both ends."""
+    time, v = _waveform(time, v, what)
+    _finite(what, t0=t0, t1=t1)
     if not t1 > t0:
-        raise MeasureError(f"mean_over: empty window [{t0:g}, {t1:g}] s")
+        raise MeasureError(f"{what}: empty window [{t0:g}, {t1:g}] s")
     if t0 < time[0] or t1 > time[-1]:
-        raise MeasureError(f"mean_over: window [{t0:g}, {t1:g}] s lies outside the record "
+        raise MeasureError(f"{what}: window [{t0:g}, {t1:g}] s lies outside the record "
                            f"[{time[0]:g}, {time[-1]:g}] s")
 
     inside = (time > t0) & (time < t1)
     x = np.concatenate(([t0], time[inside], [t1]))
     y = np.concatenate(([np.interp(t0, time, v)], v[inside], [np.interp(t1, time, v)]))
+    return x, y
+
+
+def mean_over(time, v, t0, t1):
+    """Time-weighted (trapezoidal) mean of v over [t0, t1]."""
+    x, y = _window(time, v, t0, t1, "mean_over")
     return _trapezoid(x, y) / (t1 - t0)
 
 
@@ -218,17 +224,9 @@ def largest_excursion(time, v, base, t0, t1):
 
     Returns (time of the excursion in s, excursion in V with its sign).
     """
-    time, v = _waveform(time, v, "excursion")
-    _finite("excursion", base=base, t0=t0, t1=t1)
-    if not t1 > t0:
-        raise MeasureError(f"excursion: empty window [{t0:g}, {t1:g}] s")
-    if t0 < time[0] or t1 > time[-1]:
-        raise MeasureError(f"excursion: window [{t0:g}, {t1:g}] s lies outside the record "
-                           f"[{time[0]:g}, {time[-1]:g}] s")
-
-    inside = (time > t0) & (time < t1)
-    x = np.concatenate(([t0], time[inside], [t1]))
-    y = np.concatenate(([np.interp(t0, time, v)], v[inside], [np.interp(t1, time, v)])) - base
+    _finite("excursion", base=base)
+    x, y = _window(time, v, t0, t1, "excursion")
+    y = y - base
     index = int(np.argmax(np.abs(y)))
     return float(x[index]), float(y[index])
 
