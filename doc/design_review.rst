@@ -1,18 +1,26 @@
 Design review
 =============
 
-The plan of the channel was reviewed before any circuit was drawn, by reading the
-specification and the plan and working failing cases by hand. A second reading of the
-plan added two cases (S1 and S2). The first-cut circuits then changed the plan in a few
-places, and those changes were reviewed by a reviewer who had no part in them, with
-simulations of a copy of the project (rows V1 to V6). The first-cut channel was then
-run through cases that no bench held, and the change that answers them was read by one
-reviewer (rows L1 to L3 and C1 to C5). The crossed corners added rows X1 to X3. The
-table keeps every finding with its severity, the fix that went into the design, and the
-run that now covers it. Figures name the run that made them. "Schematic" means the
-transistor netlists of the five blocks with estimated wire loads; "extracted core"
-means the preamplifier and the shaper as extracted by signoff from their layouts, with
-the other three blocks as schematics.
+The plan of the channel was reviewed before any circuit was drawn. The specification,
+the plan and the locked rows were read, and each failing case was worked out as a
+calculation from the kit's model parameters, partly in Python. No circuit was simulated
+for rows R1 to R11. A second reading of the plan added two cases (S1 and S2).
+
+The first-cut circuits then changed the plan in a few places. A copy of the project with
+those changes was read and simulated, which gave rows V1 to V6. Next the netlists and
+pulse waveforms of the first-cut channel were read, and the channel was run at tt
+through cases that no bench held. Three of them failed (rows L1 to L3). The change that
+answers them was read against the specification and the plan alone and worked through
+with first-principles numbers, without simulation (rows C1 to C5). Rows X1 to X3 come
+from the records outside CI (``make crossed`` and ``make vddi``).
+
+The table keeps every finding with its severity, the fix that went into the design, and
+the row or record that now covers it. A failing case keeps the figures that showed it.
+The figures of a covering row are in the datasheet, and those of a record or of a later
+failure are in the design notes. "Schematic" means the transistor netlists of the five
+blocks with estimated wire loads, and "extracted core" means the preamplifier and the
+shaper as extracted by signoff from their layouts, with the other three blocks as
+schematics.
 
 .. list-table::
    :header-rows: 1
@@ -31,8 +39,7 @@ the other three blocks as schematics.
        series (6 to 13 MOhm over the corners, from a scratch operating-point run of the
        chain alone).
      - Pulse bench prints the Mfs gate less its replica, held by the project's row
-       ``mfs_gate_offset`` (within 2 mV); under 0.1 uV at all five corners. The
-       start-up bench ramps from zero.
+       ``mfs_gate_offset`` (within 2 mV). The start-up bench ramps from zero.
    * - R2
      - VREF_SH made as IREF times a poly resistor left its window at ss_cold and ff_cold.
      - serious
@@ -64,13 +71,14 @@ the other three blocks as schematics.
      - Start-up slower than 100 us with a 5 MOhm Mfp, and a bench watching only OUT
        passes falsely.
      - serious
-     - Rf near 1.6 MOhm at tt (Rf Cf near 0.34 us); the start-up bench reports the later of the preamplifier output
-       and OUT.
+     - A shorter reset than the plan's 0.5 us (the design notes give Mfp's resistance),
+       and the start-up bench reports the later of the preamplifier output and OUT.
      - ``startup`` row at every corner.
    * - R7
      - Peaking time over 25 ns at ss_hot.
      - serious
-     - Nominal peaking set near 19.6 ns from the half-charge point.
+     - Nominal peaking time, measured from the half-charge point, centred between its
+       ff_cold and ss_hot ends.
      - ``peaking_time`` row at every corner.
    * - R8
      - The gain chain gave 2.35 mV per 1,000 e, and a small Cinj lost more at cap low than
@@ -95,7 +103,7 @@ the other three blocks as schematics.
      - CI time.
      - moderate
      - CPU time of each bench recorded in the design notes.
-     - The CI run's own time.
+     - The CI run's own time, recorded in the design notes.
    * - S1
      - The start-up record ended at the limit, and a railed preamplifier read as
        settled against the end of its own record.
@@ -115,37 +123,38 @@ the other three blocks as schematics.
        one-unit Cf2, so the shaper gain differed by 2.4% between polarities at 12,000 e
        (ss_cold) and linearity stood at 1.79% there.
      - moderate
-     - Mfs shortened to L = 6 um with nine replicas. Weak inversion (L = 2 um) made the
-       polarities agree but raised linearity to 3.6%, and a two-unit Cf2 slowed the
-       peaking time past 25 ns, so both were dropped (design notes). Linearity is 1.64%
-       at ss_cold on the extracted core (``signoff run signoff/khasp.toml``).
+     - Mfs shortened to L = 6 um with nine replicas. Weak inversion and a two-unit Cf2
+       were tried and dropped (design notes, "Weak-inversion Mfs broke linearity").
      - ``linearity`` row at every corner.
    * - V2
      - The peaking time at ss_hot was 0.1 ns inside the row, and a 10 mV offset of the
        Mfs gate, allowed by the project's own row, pushed it out.
      - moderate
-     - Peaking re-centred (15.2 ns at ff_cold, 24.3 ns at ss_hot); the Mfs gate row
-       tightened to 2 mV.
+     - Peaking re-centred on the schematic, and the Mfs gate row tightened to 2 mV. The
+       centring of the drawn core is in the design notes ("Peaking-time margin below
+       0.75 ns").
      - ``peaking_time`` and ``mfs_gate_offset`` rows.
    * - V3
      - The start-up figure left out the Mfs gate, which settles last (about 74 us at
        ss_hot).
      - moderate
      - The start-up bench prints the Mfs gate's settling time.
-     - Project row ``mfs_gate_settle``; 76.2 us at ss_hot.
+     - Project row ``mfs_gate_settle``.
    * - V4
-     - ``rshunt`` was no longer needed for convergence, and it moved ENC by 3.6% by
-       flipping the sign of the nanovolt Vds across the DC-path devices.
+     - ``rshunt`` was no longer needed for convergence, and it moved ENC by flipping the
+       sign of the nanovolt Vds across the DC-path devices.
      - moderate
-     - Removed; the operating point converges at every corner without it. The design
-       notes record the 4% that this model choice carries in the ENC figure.
+     - Removed, and the operating point converges at every corner without it. The design
+       notes ("ENC depends on the sign of a nanovolt") give the share of the ENC figure
+       that this model choice carries.
      - ``enc`` row, and the pulse bench's operating-point checks.
    * - V5
      - The degeneration resistors were 1 um wide, a width that the kit's generators do
        not draw.
      - minor
      - 1.41 um wide with the length rescaled (resistance within 0.6%).
-     - The schematic; LVS of the drawn preamplifier later.
+     - The schematic, and LVS of the drawn preamplifier in its configuration of kind
+       analog.
    * - V6
      - A comment gave the replica node's sink as 5.5 uA; it is 6.5 uA.
      - minor
@@ -160,8 +169,7 @@ the other three blocks as schematics.
        under Mfp and its replica are on their own pin, VDDI. Every bench feeds VDDI, VDD
        and VSS each through 1 Ohm from a source of its own.
      - Supply bench, held by the project's row ``supply_rejection`` (VDD step at most
-       2,400 e): at most 1,501 e at ss_hot (``signoff run signoff/khasp.toml``,
-       extracted core).
+       2,400 e).
    * - L2
      - The fixture's regular transmission gate, clocked at 40 MHz into two 1 pF cells,
        wrote 12% less than the continuous output at the peak, because it is weak at OUT's
@@ -169,8 +177,7 @@ the other three blocks as schematics.
      - serious
      - Write switch of nfet_01v8_lvt (W 8 um, L 0.15 um) and pfet_01v8_lvt (W 16 um,
        L 0.35 um), held closed in every bench's fixture.
-     - Write bench, held by the project's row ``write_error`` (at most 2%): at most
-       1.09% at ss_hot (``signoff run signoff/khasp.toml``, extracted core).
+     - Write bench, held by the project's row ``write_error`` (at most 2%).
    * - L3
      - The hold capacitors on GFP and VGR were off nfets with the drain on the node, so
        they added only junction capacitance.
@@ -178,14 +185,14 @@ the other three blocks as schematics.
      - Both are MOS capacitors with the gate on the node and the rest on VSS.
      - ``startup``, ``mfs_gate_settle`` and the pulse rows at every corner.
    * - C1
-     - At ss_cold a regular gate cannot write OUT's range (0.92 to 1.35 V there).
+     - At ss_cold OUT's range lies where the nfet of a regular gate is off and its pfet
+       is in weak inversion, so a regular gate cannot write it.
      - serious
      - The lvt switch of L2, sized at ss_cold. The written amplitude is compared before
-       the switch opens; the opening's own charge injection (2.9 to 4.9%) is printed and
-       belongs to the pipeline's switch.
-     - ``write_error`` at every corner; 0.78% at -96,000 e and 0.98% at +96,000 e at
-       ss_cold (``signoff sim signoff/khasp.toml write --corner ss_cold --at
-       electrons=-96000,96000``, schematic).
+       the switch opens. The opening's own charge injection is printed and belongs to
+       the pipeline's switch.
+     - ``write_error`` at every corner, and a write at both range ends at ss_cold,
+       recorded in the design notes ("Write switch too weak at OUT's baseline").
    * - C2
      - With the Mfp replica mirror on VDD and its input copy on VDDI, the replica gate
        lost every millivolt by which VDDI exceeded VDD.
@@ -193,16 +200,16 @@ the other three blocks as schematics.
      - The replica mirror (XMPF, XMPG) is on VDDI, and ``replica_headroom_fp`` now reads
        VDDI less the replica gate.
      - ``make vddi`` (VDDI 0.1 V above and below VDD, every corner), recorded in the
-       design notes; the headroom holds in all ten runs.
+       design notes, and the project's row ``replica_headroom_fp``.
    * - C3
      - Deep n-wells on VDD would be forward-biased by their p-wells while VDDI rises
        first.
      - serious
      - The deep n-wells under Mfp and its replicas are drawn on VDDI.
-     - Start-up bench in three orders (together, and each supply 10 us ahead), latest
-       59.2 us at ff_hot (extracted core). Magic extracts no well junctions, so the
-       p-well to deep n-well diode itself is not in the simulated netlist; the tie is
-       shown by the layout only.
+     - Start-up bench in three orders (together, and each supply 10 us ahead), held by
+       ``startup`` and ``preamp_settle``. Magic extracts no well junctions, so the
+       p-well to deep n-well diode is in neither the simulated netlist nor LVS. The
+       deep n-well tie to VDDI is drawn by the layout script, and no check covers it.
    * - C4
      - A loop bench with ideal neighbours misstates each loop near crossover.
      - moderate
@@ -214,8 +221,8 @@ the other three blocks as schematics.
      - The benches' VSS was ideal.
      - moderate
      - VSS is fed through 1 Ohm like VDD, and the supply bench steps it by 10 mV.
-     - Supply bench prints ``vss_step_e``: 35,600 to 40,300 e. It is above 2,400 e, and
-       the design notes give its two paths. No row holds it.
+     - Supply bench prints ``vss_step_e``. It is above 2,400 e and no row holds it. The
+       design notes give its figure and its two paths.
    * - X1
      - Crossed corners (each process extreme at the other supply end, and the passives
        against the transistors) were never run.
@@ -223,7 +230,7 @@ the other three blocks as schematics.
      - ``corners/khasp_crossed.toml`` adds eight crossed corners to the channel's
        configuration; ``make crossed`` runs the pulse, loop, start-up, calibration and
        linearity benches there.
-     - ``make crossed``, recorded in the design notes. No row failed there.
+     - ``make crossed``, recorded in the design notes.
    * - X2
      - At ss_cold_hv and ff_cold_rc_high the shaper's loop read a phase margin of 440
        degrees. Its return ratio leads through 180 degrees at a resonance near 30 kHz,
@@ -231,11 +238,11 @@ the other three blocks as schematics.
      - moderate
      - The measurement reads the phase at crossover as a lag of 0 to 360 degrees, with a
        unit test of such a resonance.
-     - ``make crossed``; the shaper's margin reads 80.9 and 79.7 degrees there.
+     - ``make crossed``, recorded in the design notes, and the unit test.
    * - X3
      - With VDDI 0.1 V below VDD at ss_cold (VDDI at 1.52 V, below the specified supply
-       range) the input DC falls to 0.42 V, the NMOS cascode of the fold leaves
-       saturation and the gain drops to 1.74 mV per 1,000 e (extracted core).
+       range) the input DC falls, the NMOS cascode of the fold leaves saturation and the
+       gain drops (``make vddi``, figures in the design notes).
      - moderate
      - None in this design. A lower fold node costs the sink its saturation at every
        corner (design notes). VDDI must stay within the specified supply range.

@@ -6,6 +6,8 @@
 XRCAS1 IREF cas_tap VSS sky130_fd_pr__res_high_po_0p69 l=12.7
 XRCAS2 cas_tap vbn VSS sky130_fd_pr__res_high_po_0p69 l=12.7
 XMREFC vbn IREF ref_mid VSS sky130_fd_pr__nfet_01v8 W=30 L=1.5 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ cascode, 1.5 um per uA
+* Units in this file are separate instances, because copies made with m share one
+* mismatch draw.
 XMREF1 ref_mid vbn VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=9 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit, 2 uA, gm/Id near 8
 XMREF2 ref_mid vbn VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=9 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMREF3 ref_mid vbn VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=9 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -181,6 +183,7 @@ XRDIV49 tap49 tap48 VSS sky130_fd_pr__res_high_po_0p69 l=12.7
 XRDIV50 VDD tap49 VSS sky130_fd_pr__res_high_po_0p69 l=12.7
 
 * 10.9 pF, filter corner 200 kHz at tt and 266 kHz at ff_cold (res and cap low)
+* one instance with m=6, because a filter is matched to nothing
 XCREF VREF_SH VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30 m=6
 
 * WIRE LOADS

@@ -7,6 +7,8 @@ XM1 F IN VDDI VDDI sky130_fd_pr__pfet_01v8 W=1000 L=0.35 nf=100 ad=145 as=145 pd
 * FOLD AND CASCODE
 * sink 670 uA as 33 units of the reference cell; the 210 Ohm degeneration cuts its
 * noise current, which would otherwise match the input device's
+* XM2 and XRS2 share one mismatch draw here. The mismatch rows run on the extracted
+* preamplifier, where each finger and segment is a device of its own.
 XM2 F VBN S2 VSS sky130_fd_pr__nfet_01v8 W=396 L=2 nf=33 ad=57.42 as=57.42 pd=415.8 ps=415.8
 XRS2 S2 VSS VSS sky130_fd_pr__res_high_po W=1.41 L=28.5 m=33
 * 120 uA cascode branch, wide for the fold pole
@@ -25,6 +27,8 @@ XCL3 OUT VSS sky130_fd_pr__cap_mim_m3_1 W=5 L=5
 
 * FEEDBACK
 * Cf, four unit cells
+* Units in this file are separate instances, because copies made with m share one
+* mismatch draw.
 XCF1 FB OUT sky130_fd_pr__cap_mim_m3_1 W=5 L=5
 XCF2 FB OUT sky130_fd_pr__cap_mim_m3_1 W=5 L=5
 XCF3 FB OUT sky130_fd_pr__cap_mim_m3_1 W=5 L=5

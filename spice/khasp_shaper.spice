@@ -2,6 +2,8 @@
 
 * COUPLING AND FEEDBACK CAPACITORS
 * Cc, 8 unit cells, bottom plates on the preamplifier side
+* Units in this file are separate instances, because copies made with m share one
+* mismatch draw.
 XCC1 SUM IN sky130_fd_pr__cap_mim_m3_1 W=5 L=5
 XCC2 SUM IN sky130_fd_pr__cap_mim_m3_1 W=5 L=5
 XCC3 SUM IN sky130_fd_pr__cap_mim_m3_1 W=5 L=5
@@ -45,7 +47,7 @@ XMD9 D9 VSS VGR VGR sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 ad=0.1218 as=0.1218 
 
 * MFS REPLICA
 * nine Mfs copies share IFS (2.13 uA at code 8); the low density keeps VGR
-* 0.35 V under VDD at ss
+* clear of VDD at ss
 XMR0 VGR VGR VREF_SH VREF_SH sky130_fd_pr__nfet_01v8_lvt W=0.42 L=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMR1 VGR VGR VREF_SH VREF_SH sky130_fd_pr__nfet_01v8_lvt W=0.42 L=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMR2 VGR VGR VREF_SH VREF_SH sky130_fd_pr__nfet_01v8_lvt W=0.42 L=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -35,54 +35,53 @@ range and within 0.1 V of VDD, and either supply may come up first.
 
 ## Results
 
-Every row of the specification, with the worst figure over the corners that ran. The
-figures come from `signoff run signoff/khasp.toml` on the extracted core: the
-preamplifier and the shaper extracted from their layouts by signoff (capacitance only),
-and the buffer, the bias block and the injector as transistor schematics with
-estimated wire loads. Each bench ran at tt, ss_cold, ss_hot, ff_cold and ff_hot unless
-the row names fewer corners, and the mismatch rows come from the 20-sample fixed-seed
-run at tt. The verdict of that run is SIGNOFF OPEN: every binding row is met except
-model_agreement, which waits for the model.
+Every row of the specification has its verdict below, from `signoff run
+signoff/khasp.toml` on the extracted core: the preamplifier and the shaper extracted
+from their layouts by signoff (capacitance only), and the buffer, the bias block and the
+injector as transistor schematics with estimated wire loads. Each bench runs at tt,
+ss_cold, ss_hot, ff_cold and ff_hot unless the row names fewer corners, and the mismatch
+rows come from the 20-sample fixed-seed run at tt. The verdict of that run is SIGNOFF
+OPEN, because model_agreement waits for the model. The datasheet in `doc/` gives the
+figure of every row at each corner.
 
-| Row | Limit | Worst figure | Status |
-|---|---|---|---|
-| first_pulse | 48 to 72 mV at 24,000 e, tt | 58.8 mV | met |
-| main_function | 48 to 72 mV, either polarity | 53.2 mV at ff_hot, 63.7 mV at ss_cold | met |
-| peaking_time | 15 to 25 ns | 15.57 ns at ff_cold, 24.28 ns at ss_hot | met |
-| spill_over | at most 40% | 23.9% at ss_hot | met |
-| enc | at most 1,800 e rms (.noise estimate) | 1,240 e at ff_hot | met |
-| enc_typical (stretch) | at most 1,200 e rms at tt | 1,063 e | met |
-| gain | 2.0 to 3.0 mV per 1,000 e | 2.21 at ss_hot, 2.67 at ff_cold | met |
-| linearity | at most 2% of full scale | 1.64% at ss_cold | met |
-| preamp_phase_margin | at least 55 degrees at 0 and 30 pF | 65.9 degrees at ss_hot, 0 pF | met |
-| shaper_phase_margin | at least 55 degrees at 0 and 30 pF | 77.1 degrees at ff_hot, 30 pF | met |
-| startup | at most 100 us | 59.2 us at ff_hot | met |
-| power | at most 2.8 mW at tt | 1.98 mW | met |
-| model_agreement | model within 3% of the transistors | no model yet | pending |
-| gain_mismatch | 2.0 to 3.0 mV per 1,000 e in every sample | 2.36 to 2.52 | met |
-| baseline_spread (stretch) | sigma at most 10 mV | 6.0 mV | met |
+| Row | Limit | Status |
+|---|---|---|
+| first_pulse | 48 to 72 mV at 24,000 e, tt | met |
+| main_function | 48 to 72 mV, either polarity | met |
+| peaking_time | 15 to 25 ns | met |
+| spill_over | at most 40% | met |
+| enc | at most 1,800 e rms (.noise estimate) | met |
+| enc_typical (stretch) | at most 1,200 e rms at tt | met |
+| gain | 2.0 to 3.0 mV per 1,000 e | met |
+| linearity | at most 2% of full scale | met |
+| preamp_phase_margin | at least 55 degrees at 0 and 30 pF | met |
+| shaper_phase_margin | at least 55 degrees at 0 and 30 pF | met |
+| startup | at most 100 us | met |
+| power | at most 2.8 mW at tt | met |
+| model_agreement | model within 3% of the transistors | pending, no model yet |
+| gain_mismatch | 2.0 to 3.0 mV per 1,000 e in every sample | met |
+| baseline_spread (stretch) | sigma at most 10 mV | met |
 
 The project adds rows of its own from the design reviews, judged in the same run.
 
-| Row | Limit | Worst figure |
+| Row | Limit | Status |
 |---|---|---|
-| mfs_gate_offset | Mfs gate within 2 mV of its replica | under 0.1 uV |
-| replica_headroom_fp | VDDI less the Mfp replica gate at least 0.15 V | 0.29 V at ss_hot |
-| replica_headroom_fs | VDD less the Mfs replica gate at least 0.15 V | 0.39 V at ss_cold |
-| preamp_settle | preamplifier output settled within 100 us | 59.2 us at ff_hot |
-| mfs_gate_settle | Mfs gate settled within 100 us | 80.3 us at ss_hot |
-| write_error | 40 MHz write within 2% of the held switch | 1.09% at ss_hot |
-| supply_rejection | 10 mV VDD step at most 2,400 e | 1,501 e at ss_hot |
+| mfs_gate_offset | Mfs gate within 2 mV of its replica | met |
+| replica_headroom_fp | VDDI less the Mfp replica gate at least 0.15 V | met |
+| replica_headroom_fs | VDD less the Mfs replica gate at least 0.15 V | met |
+| preamp_settle | preamplifier output settled within 100 us | met |
+| mfs_gate_settle | Mfs gate settled within 100 us | met |
+| write_error | 40 MHz write within 2% of the held switch | met |
+| supply_rejection | 10 mV VDD step at most 2,400 e | met |
 
-The start-up figures are the latest of three power-up orders (together, and each supply
-10 us ahead of the other). The supply bench also prints the 10 mV VSS step, 35,600 to
-40,300 e, which no row holds; the design notes give its two paths. The write bench
-prints the change that the switch's own opening makes, 2.9 to 4.9%, which belongs to the
-pipeline's switch.
+Each start-up figure is the latest of three power-up orders (together, and each supply
+10 us ahead of the other). The supply bench also prints the 10 mV VSS step, and the
+write bench the change that the switch's own opening makes. No row holds either, and the
+design notes give both figures and their causes.
 
-The peaking time is the tightest row. Its spread from ff_cold to ss_hot is about 1.56,
-so it keeps 0.57 ns at ff_cold and 0.72 ns at ss_hot, short of the 0.75 ns wanted at
-both ends; the design notes keep the attempts, and the item stands in
+The peaking time is the tightest row. It is met at every corner, but its margin at
+ff_cold and ss_hot is short of the 0.75 ns wanted at both ends. The design notes keep
+the figures and three attempts, and the item stands in
 [signoff/pending](signoff/pending) with the model, its bench, the model's planted fault
 and the datasheet. The design review is kept in
 [doc/design_review.rst](doc/design_review.rst) and the failures met on the way in
@@ -100,17 +99,18 @@ kind analog (`signoff/khasp_preamp.toml`, `signoff/khasp_shaper.toml`) that hold
 LVS, extraction and the phase margin of its own loop, on the channel's loop bench with
 that block drawn and the others as schematics.
 
-| Block | Area | Extracted wiring | Phase margin, worst | Verdict |
-|---|---|---|---|---|
-| khasp_preamp | 30,620 um2 | 1,697 fF | 66.7 degrees at ss_hot, 0 pF | SIGNOFF PASS |
-| khasp_shaper | 5,199 um2 | 527 fF | 77.3 degrees at ff_hot, 0 pF | SIGNOFF PASS |
+| Block | Area | Extracted wiring | Verdict |
+|---|---|---|---|
+| khasp_preamp | 30,620 um2 | 1,697 fF | SIGNOFF PASS |
+| khasp_shaper | 5,199 um2 | 527 fF | SIGNOFF PASS |
 
-The areas, wiring and margins come from `signoff run signoff/khasp_preamp.toml` and
-`signoff run signoff/khasp_shaper.toml`. Both layouts pass the kit's KLayout deck and
-Magic's full rules with no error (antenna and density rules are not run), and both
-match their schematics in LVS. The preamplifier's configuration also plants a layout
-slip, one Cf unit whose bottom plate is not joined to OUT, which LVS catches. Metal, diffusion and poly of each layout, from
-`make pictures`:
+The areas, wiring and verdicts come from `signoff run signoff/khasp_preamp.toml` and
+`signoff run signoff/khasp_shaper.toml`, and the datasheet gives the phase margin of
+each block's loop. Both layouts pass the kit's KLayout deck and Magic's full rules with
+no error (antenna and density rules are not run), and both match their schematics in
+LVS. The preamplifier's configuration also plants a layout slip, one Cf unit whose
+bottom plate is not joined to OUT, which LVS catches. Metal, diffusion and poly of each
+layout, from `make pictures`:
 
 ![preamplifier layout](doc/khasp_preamp.png)
 
