@@ -11,12 +11,32 @@ class MeasureError(Exception):
 # FILE READING
 
 class Table(dict):
-    """Vectors of one wrdata file by lower-case name. The path and scale name are kept as well."""
+    """Vectors of one wrdata file by lower-case name. The path and scale name are kept as well.
+
+    A missing name raises MeasureError naming the file and the vector.
+    """
 
     def __init__(self, path, vectors):
         super().__init__(vectors)
         self.path = str(path)
         self.scale = next(iter(vectors))
+
+    def __missing__(self, name):
+        raise MeasureError(f"{self.path}: no vector {name!r} (vectors: {', '.join(self)})")
+
+
+class Scalars(dict):
+    """Values of one `name = number` file by lower-case name, with the path kept.
+
+    A missing name raises MeasureError naming the file and the name.
+    """
+
+    def __init__(self, path, values):
+        super().__init__(values)
+        self.path = str(path)
+
+    def __missing__(self, name):
+        raise MeasureError(f"{self.path}: no value for {name} (values: {', '.join(self)})")
 
 
 def _parse_float(text, path, line_number):
@@ -121,16 +141,41 @@ def column(table, name):
     return table[key]
 
 
+def real_column(table, name):
+    """Return vector `name` of a transient table, which must be real.
+
+    A name written in two adjacent columns reads as a complex pair, so a transient vector
+    written twice is caught here, naming the file.
+    """
+    values = column(table, name)
+    if np.iscomplexobj(values):
+        source = getattr(table, "path", "table")
+        raise MeasureError(f"{source}: vector {name!r} is written in two columns, as a complex "
+                           "pair, where a real waveform is expected")
+    return values
+
+
+def complex_column(table, name):
+    """Return vector `name` of an AC table, which ngspice writes as a real and imaginary pair."""
+    values = column(table, name)
+    if not np.iscomplexobj(values):
+        source = getattr(table, "path", "table")
+        raise MeasureError(f"{source}: vector {name!r} is written in one column, where an AC "
+                           "vector has a real and an imaginary column")
+    return values
+
 
 def read_scalars(path):
     """Read lines of the form `name = number`, as ngspice `print vector > file` writes them.
 
-    Returns a dict from lower-case name to float. Every line must parse, and at least one must be present.
+    Returns a Scalars (a dict) from lower-case name to float. Every line must parse, no name
+    may be given twice, and at least one must be present. A missing name raises MeasureError.
     """
     path = Path(path)
     text = _read_text(path)
 
     values = {}
+    lines = {}
     for line_number, line in enumerate(text.splitlines(), start=1):
         if not line.strip():
             continue
@@ -138,10 +183,14 @@ def read_scalars(path):
         name = name.strip().lower()
         if not equals or not name or " " in name:
             raise MeasureError(f"{path}:{line_number}: expected `name = number`, got {line!r}")
+        if name in values:
+            raise MeasureError(f"{path}:{line_number}: {name} is given again "
+                               f"(first on line {lines[name]})")
         values[name] = _parse_float(number.strip(), path, line_number)
+        lines[name] = line_number
     if not values:
         raise MeasureError(f"{path}: no values")
-    return values
+    return Scalars(path, values)
 
 # WAVEFORM CHECKS
 

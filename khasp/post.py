@@ -6,7 +6,8 @@ from pathlib import Path
 import numpy as np
 
 from khasp import measure
-from khasp.measure import MeasureError, column, read_scalars, read_table
+from khasp.measure import (MeasureError, column, complex_column, read_scalars, read_table,
+                           real_column)
 
 STARTUP_TOLERANCE = 1e-3     # V, on the preamplifier output and OUT
 PREAMP_OFFSET_LIMIT = 5e-3   # V, preamplifier output against IN at the operating point
@@ -44,8 +45,8 @@ def read_setup(path, names):
 
 def pulse_of(table, node, electrons):
     polarity = 1 if electrons > 0 else -1
-    return measure.pulse_figures(column(table, "time"), column(table, node),
-                                 column(table, "i(vstrip)"), polarity, abs(electrons))
+    return measure.pulse_figures(real_column(table, "time"), real_column(table, node),
+                                 real_column(table, "i(vstrip)"), polarity, abs(electrons))
 
 
 # BENCHES
@@ -66,7 +67,7 @@ def linearity(folder):
         table = read_table(folder / f"linearity_{index}.txt")
         figures = pulse_of(table, "v(out)", electrons)
         peaks_mv.append(math.copysign(figures["peak_mv"], electrons))
-        shaper_out = column(table, "v(xchannel.sha_out)")
+        shaper_out = real_column(table, "v(xchannel.sha_out)")
         shaper[electrons] = (shaper_out.min(), shaper_out.max())
 
     fit = measure.line_fit(runs / 1000, peaks_mv)
@@ -101,8 +102,10 @@ def loop_gain(folder, loop):
         raise MeasureError(f"loop {loop}: the two injections were swept over different frequencies")
 
     # Each ratio is the return side over the forward side
-    tv = -column(voltage, f"v({return_node})") / column(voltage, f"v({summing_node})")
-    ti = column(current, f"i(vreturn_{probe})") / column(current, f"i(vinject_{probe})")
+    tv = (-complex_column(voltage, f"v({return_node})")
+          / complex_column(voltage, f"v({summing_node})"))
+    ti = (complex_column(current, f"i(vreturn_{probe})")
+          / complex_column(current, f"i(vinject_{probe})"))
     return measure.phase_margin(freq, measure.middlebrook(tv, ti))
 
 
@@ -126,10 +129,10 @@ STARTUP_ORDERS = ("together", "vddi_first", "vdd_first")
 
 def settling_of_order(table, final):
     """Settling times of one power-up record, from the moment both supplies reach 90%."""
-    time = column(table, "time")
+    time = real_column(table, "time")
     t0 = 0.0
     for supply in ("vdd", "vddi"):
-        reached = np.nonzero(column(table, f"v({supply})") >= 0.9 * final[supply])[0]
+        reached = np.nonzero(real_column(table, f"v({supply})") >= 0.9 * final[supply])[0]
         if len(reached) == 0:
             raise MeasureError(f"startup: {supply.upper()} never reaches 90% of {final[supply]:g} V "
                                f"in {table.path}")
@@ -137,7 +140,7 @@ def settling_of_order(table, final):
 
     nodes = (("pre_out", "v(xchannel.pre_out)"), ("out", "v(out)"),
              ("mfs_gate", "v(xchannel.xshaper.gb)"))
-    return {node: measure.settle_time(time, column(table, vector), final[node],
+    return {node: measure.settle_time(time, real_column(table, vector), final[node],
                                       STARTUP_TOLERANCE, t0)
             for node, vector in nodes}
 
@@ -164,10 +167,10 @@ def startup(folder):
 def power(folder):
     setup = read_scalars(folder / "power_setup.txt")
     table = read_table(folder / "power.txt")
-    time = column(table, "time")
+    time = real_column(table, "time")
     currents = {}
     for supply, source in (("vdd", "i(vsupply)"), ("vddi", "i(vsupply_i)")):
-        currents[supply] = measure.mean_over(time, -column(table, source),
+        currents[supply] = measure.mean_over(time, -real_column(table, source),
                                              setup["window_start"], setup["window_end"])
         show(f"{supply}_ma", currents[supply] * 1e3)
     show("power_mw", sum(setup[supply] * current for supply, current in currents.items()) * 1e3)
@@ -176,8 +179,8 @@ def power(folder):
 def calib(folder):
     setup = read_scalars(folder / "calib_setup.txt")
     table = read_table(folder / "calib.txt")
-    time = column(table, "time")
-    out = column(table, "v(out)")
+    time = real_column(table, "time")
+    out = real_column(table, "v(out)")
     for edge, polarity in (("rise", 1), ("fall", -1)):
         t_edge = setup[f"t_{edge}"]
         base = measure.baseline(time, out, t_edge)
@@ -202,10 +205,10 @@ def write(folder):
     clocked = read_table(folder / "write_clocked.txt")
 
     # Reference from the held switch
-    held_time = column(held, "time")
-    reference = column(held, "v(cell)")
-    t_start = measure.strip_start(held_time, column(held, "i(vstrip)"))
-    _, offset = measure.largest_excursion(held_time, reference - column(held, "v(out)"), 0,
+    held_time = real_column(held, "time")
+    reference = real_column(held, "v(cell)")
+    t_start = measure.strip_start(held_time, real_column(held, "i(vstrip)"))
+    _, offset = measure.largest_excursion(held_time, reference - real_column(held, "v(out)"), 0,
                                           held_time[0], t_start)
     if abs(offset) > HELD_TOLERANCE:
         raise MeasureError(f"write: held cell is {offset * 1e3:.3g} mV from OUT before the strip "
@@ -213,7 +216,7 @@ def write(folder):
     base = measure.baseline(held_time, reference, t_start)
     t_peak, _ = measure.peak(held_time, reference, polarity, t_start, base)
 
-    clocked_time = column(clocked, "time")
+    clocked_time = real_column(clocked, "time")
     period, edge = setup["write_period"], setup["write_edge"]
     if not (period > 0 and 0 < edge < period):
         raise MeasureError(f"write: period {period!r} s and edge {edge!r} s do not make a clock")
@@ -235,7 +238,7 @@ def write(folder):
             raise MeasureError(f"write: held cell moves {held_amplitude * 1e3:.3g} mV between "
                                f"{instants[0] * 1e9:g} and {instants[1] * 1e9:g} ns, so there "
                                "is no pulse to compare")
-        written, after = cell_amplitudes(clocked_time, column(clocked, vector), instants, edge)
+        written, after = cell_amplitudes(clocked_time, real_column(clocked, vector), instants, edge)
         errors.append(abs(written - held_amplitude) / abs(held_amplitude) * 100)
         changes.append((after - written) / written * 100)
 
@@ -247,13 +250,13 @@ def supply(folder):
     setup = read_setup(folder / "supply_setup.txt", ("vdd_step_at", "vss_step_at"))
     electrons = signed_charge(folder)
     table = read_table(folder / "supply.txt")
-    time = column(table, "time")
-    out = column(table, "v(out)")
+    time = real_column(table, "time")
+    out = real_column(table, "v(out)")
     figures = pulse_of(table, "v(out)", electrons)
     volts_per_electron = figures["peak_mv"] * 1e-3 / abs(electrons)
     show("gain_mv_per_ke", figures["gain_mv_per_ke"])
 
-    t_strip = measure.strip_start(time, column(table, "i(vstrip)"))
+    t_strip = measure.strip_start(time, real_column(table, "i(vstrip)"))
     steps = (("vdd", setup["vdd_step_at"], setup["vss_step_at"]),
              ("vss", setup["vss_step_at"], t_strip))
     for supply_name, t_step, t_next in steps:

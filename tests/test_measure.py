@@ -4,9 +4,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from khasp.measure import (MeasureError, baseline, read_scalars, column, enc, half_charge_time, line_fit,
-                           largest_excursion, mean_over, middlebrook, peak, phase_margin, pulse_figures,
-                           read_table, sample, settle_time, strip_start)
+from khasp.measure import (MeasureError, baseline, read_scalars, column, complex_column, enc,
+                           half_charge_time, line_fit, largest_excursion, mean_over, middlebrook, peak,
+                           phase_margin, pulse_figures, read_table, real_column, sample, settle_time,
+                           strip_start)
 
 CASES = Path(__file__).parent / "cases"
 TIME = np.linspace(0, 400e-9, 4001)  # 0.1 ns step
@@ -65,6 +66,29 @@ def test_missing_vector_names_vector_and_file():
     table = read_table(CASES / "tran_rc.txt")
     with pytest.raises(MeasureError, match=r"tran_rc\.txt.*'v\(out\)'"):
         column(table, "v(out)")
+
+
+def test_missing_vector_of_table_names_vector_and_file():
+    table = read_table(CASES / "tran_rc.txt")
+    with pytest.raises(MeasureError, match=r"tran_rc\.txt: no vector 'v\(out\)'"):
+        table["v(out)"]
+
+
+def test_vector_written_twice_in_a_row_is_not_real():
+    table = read_table(CASES / "tran_repeated_name.txt")
+    reference = read_table(CASES / "tran_rc.txt")
+    np.testing.assert_array_equal(real_column(table, "v(a)"), column(reference, "v(a)"))
+    with pytest.raises(MeasureError, match=r"tran_repeated_name\.txt: vector 'v\(b\)' is written in two"):
+        real_column(table, "v(b)")
+
+
+def test_ac_vector_must_be_a_pair():
+    table = read_table(CASES / "ac_rc.txt")
+    assert complex_column(table, "v(b)").dtype == complex
+    with pytest.raises(MeasureError, match=r"ac_rc\.txt: vector 'frequency' is written in one"):
+        complex_column(table, "frequency")
+    with pytest.raises(MeasureError, match=r"ac_rc\.txt: no vector 'v\(a\)'"):
+        complex_column(table, "v(a)")
 
 
 def test_complex_vector_is_not_a_waveform():
@@ -401,3 +425,16 @@ def test_scalars_read():
 def test_scalars_fail(name):
     with pytest.raises(MeasureError, match=name):
         read_scalars(CASES / name)
+
+
+def test_missing_scalar_names_file_and_name():
+    values = read_scalars(CASES / "scalars.txt")
+    with pytest.raises(MeasureError, match=r"scalars\.txt: no value for peak_mv"):
+        values["peak_mv"]
+
+
+def test_repeated_scalar_names_file_and_lines():
+    # Names are read in lower case, so Electrons repeats electrons.
+    with pytest.raises(MeasureError,
+                       match=r"scalars_repeated\.txt:4: electrons is given again \(first on line 2\)"):
+        read_scalars(CASES / "scalars_repeated.txt")

@@ -294,3 +294,385 @@ def test_supply_without_waveform_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["supply"]) == 1
     assert "supply.txt" in capsys.readouterr().err
+
+
+def printed(text):
+    """Every printed figure in order, as (name, value); a name may be printed more than once."""
+    pairs = []
+    for line in text.splitlines():
+        name, _, number = line.partition(" = ")
+        pairs.append((name, float(number)))
+    return pairs
+
+
+# NOISE BENCH
+
+def noise_folder(folder, sign=1):
+    pulse_folder(folder, sign)
+    (folder / "noise_total.txt").write_text("onoise_total = 2.500000e-03\n")
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_noise_gives_enc_in_electrons(tmp_path, monkeypatch, capsys, sign):
+    # 60 mV for 24,000 e is 2.5 uV per electron, so 2.5 mV rms at OUT is 1,000 e rms.
+    noise_folder(tmp_path, sign)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["noise"]) == 0
+    values = figures(capsys.readouterr().out)
+    assert values["enc_e"] == pytest.approx(1000, rel=2e-4)
+    assert values["onoise_uv"] == pytest.approx(2500, rel=1e-9)
+
+
+# LOOP BENCH
+# A loop broken at one point: the forward side is a capacitance Cx to ground (the
+# amplifier's input) and the return side a source e = -G vx behind a resistance Ry. The
+# injection probes see G and the loading by Ry and Cx, and the loop gain is
+# T = G Cx-divider = G / (1 + s Ry Cx). G is chosen so that T is a two-pole function.
+
+LOOP_FREQ = 1e3 * 10 ** (np.arange(0, 40 * math.log10(3e6) + 1) / 40)  # ac dec 40 1k 3g
+
+TWO_POLE_LOOPS = {
+    # name: (T0, first pole in Hz, second pole in Hz, loading pole in Hz)
+    "preamp": (2000, 5e3, 30e6, 5e6),
+    "shaper": (300, 100e3, 40e6, 20e6),
+}
+
+
+def two_pole(freq, gain, pole_1, pole_2):
+    return gain / ((1 + 1j * freq / pole_1) * (1 + 1j * freq / pole_2))
+
+
+def two_pole_margin(gain, pole_1, pole_2):
+    """Crossover in Hz and phase margin in degrees of T0 / ((1 + s/w1)(1 + s/w2))."""
+    a, b = 1 / pole_1**2, 1 / pole_2**2
+    # (1 + a f^2)(1 + b f^2) = T0^2, a quadratic in f^2
+    f_squared = (-(a + b) + math.sqrt((a + b) ** 2 - 4 * a * b * (1 - gain**2))) / (2 * a * b)
+    crossover = math.sqrt(f_squared)
+    margin = 180 - math.degrees(math.atan(crossover / pole_1) + math.atan(crossover / pole_2))
+    return crossover, margin
+
+
+def injection_pair(freq, T, loading_pole):
+    """Probe readings of the voltage and the current injection for a loop gain T."""
+    a = 1j * freq / loading_pole  # Zy / Zx = s Ry Cx
+    g = T * (1 + a)
+    # Voltage injection of 1 V from the forward side x to the return side y
+    v_x = -1 / (1 + g + a)
+    v_y = v_x + 1
+    # Current injection of 1 A into the return side, with Zx = 1 / (s Cx) and Zy = 1
+    z_x = 1 / a
+    v = 1 / (1 / z_x + (1 + g))
+    return (v_y, v_x), (v * (1 + g), v / z_x)
+
+
+def write_ac_table(path, freq, vectors):
+    names = ["frequency"]
+    columns = [freq]
+    for name, values in vectors.items():
+        names += [name, name]
+        columns += [values.real, values.imag]
+    rows = np.column_stack(columns)
+    lines = [" ".join(names)] + [" ".join(f"{value:.12e}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def loop_folder(folder, sign=1):
+    for loop_name, (gain, pole_1, pole_2, loading) in TWO_POLE_LOOPS.items():
+        return_node, summing_node, probe = post.LOOPS[loop_name]
+        T = sign * two_pole(LOOP_FREQ, gain, pole_1, pole_2)
+        (v_return, v_summing), (i_return, i_inject) = injection_pair(LOOP_FREQ, T, loading)
+        write_ac_table(folder / f"loop_{loop_name}_v.txt", LOOP_FREQ,
+                       {f"v({return_node})": v_return, f"v({summing_node})": v_summing})
+        write_ac_table(folder / f"loop_{loop_name}_i.txt", LOOP_FREQ,
+                       {f"i(vreturn_{probe})": i_return, f"i(vinject_{probe})": i_inject})
+
+
+def test_injection_pair_is_loaded():
+    # The voltage ratio alone is off by the loading, so the test needs both injections.
+    T = two_pole(LOOP_FREQ, 2000, 5e3, 30e6)
+    (v_y, v_x), (i_y, i_x) = injection_pair(LOOP_FREQ, T, 5e6)
+    np.testing.assert_allclose(post.measure.middlebrook(-v_y / v_x, i_y / i_x), T, rtol=1e-9)
+    assert np.abs(-v_y / v_x / T - 1).max() > 0.5
+
+
+def test_loop_prints_margin_and_crossover(tmp_path, monkeypatch, capsys):
+    loop_folder(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["loop"]) == 0
+    values = figures(capsys.readouterr().out)
+    for loop_name, (gain, pole_1, pole_2, _) in TWO_POLE_LOOPS.items():
+        crossover, margin = two_pole_margin(gain, pole_1, pole_2)
+        assert values[f"{loop_name}_pm_deg"] == pytest.approx(margin, abs=0.01)
+        assert values[f"{loop_name}_crossover_mhz"] == pytest.approx(crossover * 1e-6, rel=2e-4)
+
+
+@pytest.mark.parametrize("loop_name", ["preamp", "shaper"])
+def test_one_loop_prints_its_own_margin(tmp_path, monkeypatch, capsys, loop_name):
+    loop_folder(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main([f"{loop_name}_loop"]) == 0
+    values = figures(capsys.readouterr().out)
+    crossover, margin = two_pole_margin(*TWO_POLE_LOOPS[loop_name][:3])
+    assert values["pm_deg"] == pytest.approx(margin, abs=0.01)
+    assert values["crossover_mhz"] == pytest.approx(crossover * 1e-6, rel=2e-4)
+
+
+def test_inverted_loop_has_no_margin(tmp_path, monkeypatch, capsys):
+    # The feedback returns with the wrong sign: the same |T|, half a turn more lag.
+    loop_folder(tmp_path, sign=-1)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["loop"]) == 0
+    values = figures(capsys.readouterr().out)
+    for loop_name, (gain, pole_1, pole_2, _) in TWO_POLE_LOOPS.items():
+        crossover, margin = two_pole_margin(gain, pole_1, pole_2)
+        assert values[f"{loop_name}_pm_deg"] == pytest.approx(margin - 180, abs=0.01)
+        assert values[f"{loop_name}_pm_deg"] < 0
+        assert values[f"{loop_name}_crossover_mhz"] == pytest.approx(crossover * 1e-6, rel=2e-4)
+
+
+def test_loop_of_a_real_column_fails(tmp_path, monkeypatch, capsys):
+    loop_folder(tmp_path)
+    path = tmp_path / "loop_shaper_v.txt"
+    rows = [line.split() for line in path.read_text().splitlines()]
+    path.write_text("\n".join(" ".join(row[:4]) for row in rows) + "\n")  # v(sum) real only
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["loop"]) == 1
+    error = capsys.readouterr().err
+    assert "loop_shaper_v.txt" in error and "'v(sum)'" in error
+
+
+# POWER BENCH
+
+def power_folder(folder):
+    # VDD draws 0.5 mA plus a start-up spike long before the window, and a ramp of
+    # 0.2 mA across the window, so its mean there is 0.6 mA; VDDI draws 0.2 mA.
+    time = np.linspace(0, 300e-6, 6001)
+    spike = 5e-3 * np.exp(-time / 10e-6)
+    ramp = 0.2e-3 * np.clip((time - 280e-6) / 20e-6, 0, 1)
+    write_table(folder / "power.txt", {"time": time, "i(vsupply)": -(0.5e-3 + spike + ramp),
+                                       "i(vsupply_i)": np.full_like(time, -0.2e-3)})
+    (folder / "power_setup.txt").write_text("vdd = 1.8\nvddi = 1.9\nwindow_start = 2.8e-4\n"
+                                            "window_end = 3e-4\n")
+
+
+def test_power_of_known_currents(tmp_path, monkeypatch, capsys):
+    power_folder(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["power"]) == 0
+    values = figures(capsys.readouterr().out)
+    assert values["vdd_ma"] == pytest.approx(0.6, rel=1e-6)
+    assert values["vddi_ma"] == pytest.approx(0.2, rel=1e-6)
+    assert values["power_mw"] == pytest.approx(1.8 * 0.6 + 1.9 * 0.2, rel=1e-6)
+
+
+# CALIBRATION BENCH
+
+def calib_folder(folder):
+    # The rising TP at 200 ns gives +58 mV, the falling one at 1200 ns -55 mV. A +70 mV
+    # disturbance at 700 ns lies after the 400 ns window of the rising edge.
+    time = np.linspace(0, 1.6e-6, 16001)
+
+    def pulse_at(t0, height):
+        x = np.clip((time - t0) / 6.5e-9, 0, None)
+        return height * x**2 * np.exp(-x) / (4 * math.exp(-2))
+
+    out = 0.9 + pulse_at(203e-9, 0.058) + pulse_at(1203e-9, -0.055) + bump(time, 700e-9, 0.070)
+    write_table(folder / "calib.txt", {"time": time, "v(out)": out})
+    (folder / "calib_setup.txt").write_text("t_rise = 2e-07\nt_fall = 1.2e-06\nwindow = 4e-07\n")
+
+
+def test_calib_prints_both_polarities(tmp_path, monkeypatch, capsys):
+    calib_folder(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["calib"]) == 0
+    values = printed(capsys.readouterr().out)
+    assert [name for name, _ in values] == ["peak_mv", "peak_mv"]
+    assert values[0][1] == pytest.approx(58.0, abs=0.01)
+    assert values[1][1] == pytest.approx(55.0, abs=0.01)
+
+
+def test_calib_without_falling_pulse_fails(tmp_path, monkeypatch, capsys):
+    calib_folder(tmp_path)
+    time = np.linspace(0, 1.6e-6, 16001)
+    x = np.clip((time - 203e-9) / 6.5e-9, 0, None)
+    out = 0.9 + 0.058 * x**2 * np.exp(-x) / (4 * math.exp(-2))
+    write_table(tmp_path / "calib.txt", {"time": time, "v(out)": out})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["calib"]) == 1
+    assert "no pulse" in capsys.readouterr().err
+
+
+# LINEARITY BENCH
+
+LINEARITY_CHARGES = (-48000, -24000, 12000, 24000, 48000)
+
+
+def linearity_folder(folder):
+    # 2.5 uV per electron at OUT, and the shaper output 4 times OUT's excursion about 0.9 V.
+    time = np.linspace(0, 400e-9, 4001)
+    rise = np.clip((time - STRIP_BEGIN) / 1e-9, 0, 1)
+    fall = np.clip((STRIP_BEGIN + 9e-9 - time) / 1e-9, 0, 1)
+    x = np.clip((time - (STRIP_BEGIN + 4.5e-9)) / 6.5e-9, 0, None)
+    shape = x**2 * np.exp(-x) / (4 * math.exp(-2))
+    lines = []
+    for index, electrons in enumerate(LINEARITY_CHARGES):
+        strip = electrons * 1.602177e-19 / 8e-9 * np.minimum(rise, fall)
+        excursion = 2.5e-6 * electrons * shape
+        write_table(folder / f"linearity_{index}.txt", {
+            "time": time, "v(out)": 1.0 + excursion, "v(xchannel.sha_out)": 0.9 + 4 * excursion,
+            "i(vstrip)": strip})
+        lines.append(f"electrons_{index} = {electrons}")
+    (folder / "charges.txt").write_text("\n".join(lines) + "\n")
+
+
+def test_linearity_of_a_straight_line(tmp_path, monkeypatch, capsys):
+    linearity_folder(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["linearity"]) == 0
+    values = figures(capsys.readouterr().out)
+    assert values["gain_mv_per_ke"] == pytest.approx(2.5, abs=0.001)
+    assert values["error_pct"] == pytest.approx(0, abs=0.02)
+    assert values["shaper_low_v"] == pytest.approx(0.9 - 4 * 0.120, abs=1e-4)
+    assert values["shaper_high_v"] == pytest.approx(0.9 + 4 * 0.120, abs=1e-4)
+
+
+# MISSING, REPEATED AND GARBLED NAMES
+# Each bench's files, written whole; one file is then spoilt.
+
+FOLDERS = {
+    "pulse": lambda folder: pulse_folder(folder, 1),
+    "noise": noise_folder,
+    "linearity": linearity_folder,
+    "loop": loop_folder,
+    "preamp_loop": loop_folder,
+    "startup": lambda folder: startup_folder(folder, lambda order, time: np.full_like(time, 0.83)),
+    "power": power_folder,
+    "calib": calib_folder,
+    "write": lambda folder: write_folder(folder, 1, {"cell": 1, "cell_second": 1},
+                                         {"cell": 1, "cell_second": 1}),
+    "supply": lambda folder: supply_folder(folder, (1e-3, -3e-3), (30e-3, -10e-3)),
+}
+
+
+@pytest.mark.parametrize("bench", list(FOLDERS))
+def test_whole_folder_passes(tmp_path, monkeypatch, bench):
+    FOLDERS[bench](tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main([bench]) == 0
+
+
+SCALARS = [
+    ("pulse", "charge.txt", "electrons"),
+    ("noise", "charge.txt", "electrons"),
+    ("noise", "noise_total.txt", "onoise_total"),
+    ("linearity", "charges.txt", "electrons_2"),
+    ("startup", "final.txt", "in"),
+    ("startup", "final.txt", "mfs_gate"),
+    ("power", "power_setup.txt", "vddi"),
+    ("power", "power_setup.txt", "window_end"),
+    ("calib", "calib_setup.txt", "t_fall"),
+    ("calib", "calib_setup.txt", "window"),
+    ("write", "charge.txt", "electrons"),
+    ("write", "write_setup.txt", "opening_second"),
+    ("supply", "charge.txt", "electrons"),
+    ("supply", "supply_setup.txt", "vss_step_at"),
+]
+
+
+def scalar_lines(path, name):
+    lines = path.read_text().splitlines()
+    named = [line for line in lines if line.partition("=")[0].strip() == name]
+    assert len(named) == 1
+    return lines, named[0]
+
+
+@pytest.mark.parametrize("bench, file, name", SCALARS)
+def test_missing_scalar_names_file_and_name(tmp_path, monkeypatch, capsys, bench, file, name):
+    FOLDERS[bench](tmp_path)
+    lines, line = scalar_lines(tmp_path / file, name)
+    lines.remove(line)
+    (tmp_path / file).write_text("\n".join(lines + ["other = 1"]) + "\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main([bench]) == 1
+    error = capsys.readouterr().err
+    assert file in error and f"no value for {name}" in error
+
+
+@pytest.mark.parametrize("bench, file, name", SCALARS)
+def test_repeated_scalar_names_file_and_line(tmp_path, monkeypatch, capsys, bench, file, name):
+    # As when a deck appends to a file left by an earlier run; the later value differs.
+    FOLDERS[bench](tmp_path)
+    lines, line = scalar_lines(tmp_path / file, name)
+    lines.append(f"{name} = 7")
+    (tmp_path / file).write_text("\n".join(lines) + "\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main([bench]) == 1
+    error = capsys.readouterr().err
+    assert f"{file}:{len(lines)}: {name} is given again (first on line {lines.index(line) + 1})" in error
+
+
+@pytest.mark.parametrize("bench, file", [(bench, file) for bench, file, _ in SCALARS])
+def test_garbled_scalar_names_file(tmp_path, monkeypatch, capsys, bench, file):
+    FOLDERS[bench](tmp_path)
+    with open(tmp_path / file, "a") as scalars:
+        scalars.write("index  electrons\n0  24000\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main([bench]) == 1
+    assert f"{file}:" in capsys.readouterr().err
+
+
+VECTORS = [
+    ("pulse", "pulse.txt", "i(vstrip)"),
+    ("pulse", "pulse.txt", "v(out)"),
+    ("noise", "pulse.txt", "v(out)"),
+    ("linearity", "linearity_3.txt", "v(xchannel.sha_out)"),
+    ("linearity", "linearity_0.txt", "i(vstrip)"),
+    ("loop", "loop_shaper_i.txt", "i(vinject_sha)"),
+    ("loop", "loop_preamp_v.txt", "v(fb_pre)"),
+    ("preamp_loop", "loop_preamp_v.txt", "v(in)"),
+    ("preamp_loop", "loop_preamp_i.txt", "i(vreturn_pre)"),
+    ("startup", "startup_vdd_first.txt", "v(xchannel.xshaper.gb)"),
+    ("startup", "startup_together.txt", "v(vddi)"),
+    ("power", "power.txt", "i(vsupply_i)"),
+    ("calib", "calib.txt", "v(out)"),
+    ("write", "write_held.txt", "v(out)"),
+    ("write", "write_clocked.txt", "v(cell_second)"),
+    ("supply", "supply.txt", "i(vstrip)"),
+]
+
+
+def rewrite_columns(path, change):
+    """Rewrite a table with change(names, rows) -> (names, rows) over its split lines."""
+    lines = [line.split() for line in path.read_text().splitlines()]
+    names, rows = change(lines[0], lines[1:])
+    path.write_text("\n".join(" ".join(fields) for fields in [names] + rows) + "\n")
+
+
+@pytest.mark.parametrize("bench, file, name", VECTORS)
+def test_missing_vector_names_file_and_vector(tmp_path, monkeypatch, capsys, bench, file, name):
+    FOLDERS[bench](tmp_path)
+    rewrite_columns(tmp_path / file, lambda names, rows: (
+        ["v(other)" if field == name else field for field in names], rows))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main([bench]) == 1
+    error = capsys.readouterr().err
+    assert file in error and f"no vector {name!r}" in error
+
+
+@pytest.mark.parametrize("adjacent", [True, False])
+@pytest.mark.parametrize("bench, file, name", VECTORS)
+def test_repeated_vector_names_file_and_vector(tmp_path, monkeypatch, capsys, bench, file, name,
+                                               adjacent):
+    # The vector's columns are written again, right after themselves or at the end.
+    def repeat(names, rows):
+        where = [index for index, field in enumerate(names) if field == name]
+        at = where[-1] + 1 if adjacent else len(names)
+        return ([*names[:at], *(names[index] for index in where), *names[at:]],
+                [[*row[:at], *(row[index] for index in where), *row[at:]] for row in rows])
+
+    FOLDERS[bench](tmp_path)
+    rewrite_columns(tmp_path / file, repeat)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main([bench]) == 1
+    error = capsys.readouterr().err
+    assert file in error and repr(name) in error
