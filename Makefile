@@ -4,7 +4,8 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LAYOUTS := $(wildcard layout/khasp_*.tcl)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: setup pulse test pytest layout pictures signoff blocks crossed vddi trim
+.PHONY: setup pulse test pytest layout pictures signoff blocks crossed vddi trim \
+	model-runs enc linearity-record pileup records
 
 setup:
 	$(PYTHON) -m pip install --quiet --requirement requirements.txt
@@ -57,3 +58,23 @@ vddi: layout
 
 trim: layout
 	signoff sim signoff/khasp.toml pulse --corner tt,ss_cold --samples 0 --at code=0,8,15 -j $(JOBS) --out build/records/trim
+
+# MODEL RECORDS
+# The model's parameters come from its command bench at every corner; each record
+# writes a CSV and a PNG into doc/records/.
+model-runs: layout
+	signoff sim signoff/khasp.toml model --samples 0 -j $(JOBS) --out build/records/model
+
+enc: model-runs
+	signoff sim signoff/khasp.toml noise --corner tt --samples 0 --at cdet=0,10p,20p,30p \
+	  -j $(JOBS) --out build/records/noise
+	$(PYTHON) -m khasp.records enc --model build/records/model --bench build/records/noise
+
+linearity-record: model-runs
+	signoff sim signoff/khasp.toml linearity --samples 0 -j $(JOBS) --out build/records/linearity
+	$(PYTHON) -m khasp.records linearity --model build/records/model --bench build/records/linearity
+
+pileup: model-runs
+	$(PYTHON) -m khasp.records pileup --model build/records/model
+
+records: enc linearity-record pileup

@@ -1,0 +1,55 @@
+KHASP model: shaper and buffer with their bias, driven by preamplifier-like steps
+.param code=8
+.param ramp=1u start=1
+.param step=0
+.include header.spice
+.include cells.spice
+.include ../khasp_supplies.spice
+.include ../write_switch.spice
+
+XSHAPER PRE_OUT SUM SUM SHA_OUT ISHA IFS VREF_SH VDD VSS khasp_shaper
+XBUFFER SHA_OUT OUT IBUF VDD VSS khasp_buffer
+XBIAS IREF TRIM3 TRIM2 TRIM1 TRIM0 IPRE ISHA IBUF IFP IFS VREF_SH VDD VSS khasp_bias
+CW_PRE_OUT PRE_OUT VSS 30f
+CW_SHA_OUT SHA_OUT VSS 20f
+CW_VREF_SH VREF_SH VSS 20f
+
+* OTHER BIAS OUTPUTS
+RIPRE VDD IPRE 10k
+RIFP VDDI IFP 100k
+
+* PREAMPLIFIER OUTPUT
+* A 5 ns ramp stands for the preamplifier's rise. The 0.83 V level is near the
+* preamplifier's output at tt, and Cc blocks it.
+VPRE PRE_DRIVE 0 dc 0.83 ac 1 pwl(0 0.83 100n 0.83 105n {0.83 + step})
+RPRE PRE_DRIVE PRE_OUT 100
+
+* PIPELINE LOAD
+* the fixture's write switch held closed, and its 1 pF cell
+VWRITE WRITE 0 {vdd}
+VHOLD HOLD 0 0
+XSAMPLE OUT CELL WRITE HOLD VDD VSS write_switch
+XCELL CELL VSS sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2
+
+.control
+set wr_singlescale
+set wr_vecnames
+op
+let sha_out_v = v(sha_out)
+let out_v = v(out)
+print sha_out_v out_v > shaper_op.txt
+setplot const
+let index = 0
+foreach amplitude -0.064 -0.048 -0.032 -0.016 -0.004 0.004 0.016 0.032 0.048 0.064
+  alterparam step = $amplitude
+  reset
+  tran 0.1n 400n
+  wrdata shaper_step_{$&index}.txt v(sha_out) v(out) v(pre_out)
+  echo "step_{$&index} = $amplitude" >> shaper_steps.txt
+  let index = index + 1
+end
+noise v(out) VPRE dec 20 1k 1g
+setplot previous
+wrdata shaper_noise.txt inoise_spectrum
+.endc
+.end
