@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LAYOUTS := $(wildcard layout/khasp_*.tcl)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: setup pulse test pytest layout pictures signoff blocks crossed vddi trim
+.PHONY: setup pulse test pytest layout pictures signoff blocks crossed vddi trim datasheet
 
 setup:
 	$(PYTHON) -m pip install --quiet --requirement requirements.txt
@@ -57,3 +57,19 @@ vddi: layout
 
 trim: layout
 	signoff sim signoff/khasp.toml pulse --corner tt,ss_cold --samples 0 --at code=0,8,15 -j $(JOBS) --out build/records/trim
+
+# DATASHEET
+# Plots and results table of doc/datasheet.rst, and the VDDI step and block areas that it
+# quotes. The table takes its figures from a whole run of the channel's configuration, by
+# default the last `make signoff` in this tree.
+VALUES ?= build/signoff/khasp/spec/values.csv
+REPORT ?= build/signoff/khasp/report.json
+
+datasheet: trim
+	signoff sim signoff/khasp.toml pulse --corner tt,ss_hot,ff_cold --samples 0 -j $(JOBS) --out build/datasheet/pulse
+	signoff sim signoff/khasp.toml vddi_step --samples 0 -j $(JOBS) --out build/datasheet/vddi_step
+	signoff run signoff/khasp_preamp.toml --only lvs
+	signoff run signoff/khasp_shaper.toml --only lvs
+	$(PYTHON) -m khasp.datasheet pulse build/datasheet/pulse/spec/pulse doc/datasheet_pulse.png
+	$(PYTHON) -m khasp.datasheet trim build/records/trim/spec/pulse doc/datasheet_trim.png
+	$(PYTHON) -m khasp.datasheet results $(VALUES) $(REPORT) doc/datasheet_results.rst
