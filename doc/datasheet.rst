@@ -230,37 +230,141 @@ The runs are ``make trim`` (``signoff sim signoff/khasp.toml pulse --corner tt,s
 khasp.datasheet trim``.
 
 
+Model
+-----
+
+A Python model of the channel (``khasp/model.py``) carries the preamplifier's charge
+gain, its rise and Mfp's large-signal current, the shaper's Cc/Cf2 with its CR (tau_d)
+and closed-loop pole pair, the follower's gain, a static nonlinearity with a gain for
+each polarity, and the noise densities at the preamplifier and shaper inputs. Its
+parameters are fitted at each corner to simulations of the blocks, the preamplifier
+and the shaper extracted, by the command bench ``model``, which also runs the whole
+channel for a 24,000 e pulse and prints the model's error. That error is the
+model_agreement row of the results table. The records below come from the model with
+these parameters, made by ``make records``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - tau_d
+     - Shaper gain Cc/Cf2
+     - Buffer gain
+     - Cf, negative and positive swing
+     - Mfp small-signal resistance
+   * - tt
+     - 19.8 ns
+     - 8.54
+     - 0.929
+     - 227.0 and 231.8 fF
+     - 1.64 MOhm
+   * - ss_cold
+     - 20.8 ns
+     - 8.52
+     - 0.937
+     - 265.9 and 270.3 fF
+     - 1.41 MOhm
+   * - ss_hot
+     - 29.0 ns
+     - 8.24
+     - 0.925
+     - 264.4 and 269.2 fF
+     - 2.00 MOhm
+   * - ff_cold
+     - 13.5 ns
+     - 8.82
+     - 0.935
+     - 194.5 and 200.1 fF
+     - 1.36 MOhm
+   * - ff_hot
+     - 18.8 ns
+     - 8.50
+     - 0.921
+     - 201.7 and 206.9 fF
+     - 1.90 MOhm
+
+The parameters are printed by ``signoff sim signoff/khasp.toml model --samples 0``
+(``make model-runs``).
+
+
 Linearity
 ---------
 
 .. image:: records/linearity.png
-   :alt: Model linearity record
+   :alt: Deviation from the best-fit line against charge, model and transistors
 
-The model's linearity record gives the peak against charge over plus or minus 96,000 e
-in both polarities, with its deviation from the best-fit line. The transistor figures
-of the gain and linearity rows are in the results table.
+The deviation from the best-fit line over plus or minus 96,000 e, from the model at
+every corner with the linearity bench's points beside it (``make linearity-record``).
+The transistors' figure is the linearity row of the results table. The model's peaks
+lie within 2% of the transistors' over the whole range, and the design notes compare
+the two in the section Records outside CI.
 
 
 Noise
 -----
 
 .. image:: records/enc.png
-   :alt: Model ENC against detector capacitance
+   :alt: ENC against detector capacitance, model at five corners and transistors at tt
 
-The model's ENC record gives the equivalent noise charge against detector capacitance
-from 0 to 30 pF at each corner, as an intercept in electrons and a slope in electrons per
-pF. The ENC row at 10 pF is the .noise estimate of the transistors in the results table.
+ENC against detector capacitance from 0 to 30 pF, from the model's noise densities at
+each corner, with the transistors' .noise figure at tt at 0, 10, 20 and 30 pF beside it
+(``make enc``). Both are .noise estimates. The line fitted to the model's points is:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Intercept
+     - Slope
+   * - tt
+     - 432 e
+     - 62.3 e/pF
+   * - ss_cold
+     - 409 e
+     - 50.8 e/pF
+   * - ss_hot
+     - 487 e
+     - 66.7 e/pF
+   * - ff_cold
+     - 378 e
+     - 56.4 e/pF
+   * - ff_hot
+     - 468 e
+     - 75.3 e/pF
 
 
 Pile-up
 -------
 
 .. image:: records/pileup.png
-   :alt: Model pile-up record
+   :alt: Peak error and baseline under a hit against occupancy at tt
 
-The model's pile-up record follows the channel under random hits at 40 MHz against
-occupancy. The pile-up limit, the occupancy at which the preamplifier leaves its
-range, is stated by that record.
+The channel under 24,000 e hits on the 25 ns crossings of 40 MHz, each crossing hit with
+a fixed probability (``make pileup``, seed 1). The plot gives the mean error of the
+sampled peak and the output under a hit at tt. For a positive charge Mfp returns at
+least 400 nA within the preamplifier's range, but for a negative charge its current
+saturates below 50 nA at tt, so the preamplifier leaves its range for negative charge
+only:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Negative charge leaves the range at
+     - Mean input current there
+   * - tt, ff_hot
+     - 30% occupancy (12 MHz of hits)
+     - 46 nA
+   * - ss_cold, ss_hot, ff_cold
+     - 50% occupancy (20 MHz of hits)
+     - 77 nA
+
+At 20% occupancy (8 MHz, 31 nA) the preamplifier stays in range at every corner, and
+positive charge stays in range up to a hit on every crossing (154 nA). The pulses pile
+up long before that: the shaper does not cancel the preamplifier's decay, so the
+sampled peak falls by about 1% at 1% occupancy and by 8.5% at 10% (tt, positive
+charge). The pile-up limit of the channel is therefore set by the application's
+tolerance of that error rather than by the preamplifier's range.
 
 
 VDDI disturbance
@@ -307,10 +411,11 @@ excursion into input charge with the gain of a 24,000 e strip pulse in the same 
      - 66,110
 
 A VDDI disturbance is therefore worth about 67,000 e per mV at 10 pF, so 1 uV rms of
-VDDI noise in the shaper's band adds about 67 e rms. The figure is about 7% above the
-62,400 e that 1 mV across 10 pF holds. A rising VDDI gives a negative pulse. The figures come from ``signoff sim signoff/khasp.toml
-vddi_step --samples 0 -j 2 --out build/datasheet/vddi_step`` on the extracted core, which
-``make datasheet`` runs.
+VDDI noise in the shaper's band adds about 67 e rms. A rising VDDI gives a negative
+pulse. The figure is about 7% above the 62,400 e that 1 mV across 10 pF holds. IN moves
+1.2% more than VDDI, and the rest of the difference was not traced. The figures come
+from ``signoff sim signoff/khasp.toml vddi_step --samples 0 -j 2 --out
+build/datasheet/vddi_step`` on the extracted core, which ``make datasheet`` runs.
 
 VDD reaches the input only through the finite rejection of the mirrors and cascodes,
 which the supply_rejection row holds. A VSS step is input charge too, like a VDDI step,

@@ -284,7 +284,7 @@ def write_results(values_path, report_path, rst):
         if not row["locked"]:
             name += " (project)"
         if row["figure"].startswith("model."):
-            source = "model"
+            source = "model against the extracted core"
         elif row["figure"].startswith("noise."):
             source = f"{transistors}, .noise estimate"
         else:

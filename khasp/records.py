@@ -218,7 +218,7 @@ def pileup_record(runs, folder):
     rows = []
     limits = []
     pyplot = figure()
-    figure_, (peak_axes, base_axes) = pyplot.subplots(2, 1, figsize=(4.5, 4.2), sharex=True)
+    _, (peak_axes, base_axes) = pyplot.subplots(2, 1, figsize=(4.5, 4.2), sharex=True)
     for corner in CORNERS:
         channel = channel_at(runs, corner)
         for polarity in (1, -1):

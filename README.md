@@ -40,9 +40,9 @@ signoff/khasp.toml` on the extracted core: the preamplifier and the shaper extra
 from their layouts by signoff (capacitance only), and the buffer, the bias block and the
 injector as transistor schematics with estimated wire loads. Each bench runs at tt,
 ss_cold, ss_hot, ff_cold and ff_hot unless the row names fewer corners, and the mismatch
-rows come from the 20-sample fixed-seed run at tt. The verdict of that run is SIGNOFF
-OPEN, because model_agreement waits for the model. The datasheet in `doc/` gives the
-figure of every row at each corner.
+rows come from the 20-sample fixed-seed run at tt. The
+[datasheet](doc/datasheet.rst) gives the figure of every row at each corner and the
+run's verdict.
 
 | Row | Limit | Status |
 |---|---|---|
@@ -58,7 +58,7 @@ figure of every row at each corner.
 | shaper_phase_margin | at least 55 degrees at 0 and 30 pF | met |
 | startup | at most 100 us | met |
 | power | at most 2.8 mW at tt | met |
-| model_agreement | model within 3% of the transistors | pending, no model yet |
+| model_agreement | model within 3% of the transistors | met |
 | gain_mismatch | 2.0 to 3.0 mV per 1,000 e in every sample | met |
 | baseline_spread (stretch) | sigma at most 10 mV | met |
 
@@ -82,10 +82,28 @@ design notes give both figures and their causes.
 The peaking time is the tightest row. It is met at every corner, but its margin at
 ff_cold and ss_hot is short of the 0.75 ns wanted at both ends. The design notes keep
 the figures and three attempts, and the item stands in
-[signoff/pending](signoff/pending) with the model, its bench, the model's planted fault
-and the datasheet. The design review is kept in
+[signoff/pending](signoff/pending) as out of reach. The design review is kept in
 [doc/design_review.rst](doc/design_review.rst) and the failures met on the way in
 [doc/design_notes.rst](doc/design_notes.rst).
+
+## Model
+
+`khasp/model.py` is a model of the channel in the equations of a charge-sensitive
+amplifier and a CR-RC shaper: the preamplifier's charge gain and rise with Mfp's
+large-signal current, the shaper's Cc/Cf2, tau_d and closed-loop pole pair, the
+follower, a static nonlinearity, and the noise densities at both amplifiers' inputs.
+The command bench `model` (`khasp/fit.py`, decks in `benches/model/`) simulates the
+blocks at each corner, with the preamplifier and the shaper extracted, fits the
+parameters, runs the model for 24,000 e at 10 pF and the whole channel for the same
+pulse, and prints the model's error for the model_agreement row. The model gives the
+three records that are too long for CI, ENC against detector capacitance, linearity
+over the full range and pile-up under random hits at 40 MHz, as `make records`. Their
+CSVs and plots are in `doc/records/`, and the datasheet states their results.
+
+`signoff/khasp.toml` plants two circuit slips that its rows must catch: a second Cinj
+unit, which main_function catches, and the gate of the TRIM3 switch on TRIM2, which
+halves IFS at the nominal code, moves the model's tau_d and peak, and fails the
+peaking-time row. The design notes give the model's figures with and without it.
 
 ## Drawn core
 
@@ -127,12 +145,14 @@ make test       # pytest, the layouts, then signoff run on every configuration i
 make pictures   # the layout pictures in doc/
 make crossed    # records outside CI: crossed corners,
 make vddi       #   VDDI 0.1 V above and below VDD,
-make trim       #   and trim codes 0, 8 and 15
+make trim       #   trim codes 0, 8 and 15,
+make records    #   and the model's ENC, linearity and pile-up records into doc/records
+make datasheet  # the datasheet's plots and results table, from the last `make signoff`
 ```
 
 `make test` installs the Python packages it needs first (`requirements.txt`), and
 `.ci/run` calls it and prints the pending list. The records' figures are kept in the
-design notes.
+design notes and the datasheet.
 
 ## Tools
 
@@ -142,7 +162,7 @@ design notes.
 | SKY130 (sky130A under `$PDK_ROOT`) | device models, through the combined model library, and the Magic device generators |
 | Magic | draws the layouts from the scripts in `layout/` |
 | KLayout | the layout pictures (`layout/picture.py`) |
-| Python 3.11 with numpy and pytest | measurement code (`khasp/measure.py`), post scripts (`khasp/post.py`) and their tests |
+| Python 3.11 with numpy, scipy, matplotlib and pytest | measurement code (`khasp/measure.py`), post scripts (`khasp/post.py`), the model and its fit (`khasp/model.py`, `khasp/fit.py`), the records and datasheet plots, and their tests |
 | GNU make | the targets above |
 | signoff | the project's sign-off: DRC, LVS and extraction of the drawn blocks, and every row at every corner |
 
@@ -155,9 +175,9 @@ means that everything that failed is on the pending list.
 |---|---|
 | spice/ | one block a file, and `khasp_channel.spice`, which joins them |
 | layout/ | the Magic scripts of the drawn blocks, and the picture script |
-| benches/ | ngspice decks of the channel, their fixture, and block benches |
+| benches/ | ngspice decks of the channel, their fixture, block benches, and the model's decks in `model/` |
 | corners/ | the crossed corners, a configuration outside CI |
-| khasp/ | measurement code and the benches' post scripts |
+| khasp/ | measurement code, the benches' post scripts, the model, its fit and records, and the datasheet script |
 | signoff/ | the three configurations, the copies of the locked limits, and the pending list |
 | tests/ | pytest, cases/, faults/ |
-| doc/ | design review, design notes and the layout pictures |
+| doc/ | datasheet with its plots, the model's records, design review, design notes and the layout pictures |
