@@ -97,8 +97,10 @@ schematics.
    * - R10
      - Pile-up at high occupancy is invisible to a polynomial model.
      - moderate
-     - The model will carry Mfp's large-signal current.
-     - Pile-up record of the model: not built yet, listed in signoff/pending.
+     - The model carries Mfp's large-signal current, read from a DC sweep of the
+       preamplifier at each corner, and the preamplifier's range.
+     - ``make pileup``: negative charge takes the preamplifier out of its range at 30 to
+       50% occupancy, positive charge never (design notes, Records outside CI).
    * - R11
      - CI time.
      - moderate

@@ -2,6 +2,7 @@ import json
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -48,6 +49,17 @@ def simulate(deck, folder):
     if failure:
         line = text[failure.start():].strip().splitlines()[0]
         raise FitError(f"{deck.name}: {line!r} in {log}")
+
+
+def run_netlists(folder):
+    """The run's models and cells, under the names that the decks include."""
+    for variable, name in (("SIGNOFF_HEADER", "header.spice"), ("SIGNOFF_NETLIST", "cells.spice")):
+        source = Path(os.environ.get(variable, ""))
+        if not os.environ.get(variable) or not source.is_file():
+            raise FitError(f"{variable} does not name a file")
+        target = folder / name
+        if not target.exists() or source.resolve() != target.resolve():
+            shutil.copyfile(source, target)
 
 
 def channel_netlist(folder):
@@ -234,6 +246,7 @@ def shaper_noise(folder):
 def characterise(folder):
     """Block runs and fits; returns the channel model and the fit's own figures."""
     (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
+    run_netlists(folder)
     for block in ("mfp", "preamp", "shaper"):
         simulate(DECKS / f"{block}.spice", folder)
     preamp, (parallel, white, flicker), preamp_quality = fit_preamp(folder)

@@ -111,8 +111,23 @@ def test_failing_simulation_fails(tmp_path):
         fit.simulate(CASES / "failing_deck.spice", tmp_path)
 
 
+def signoff_run(folder, monkeypatch):
+    for variable, name in (("SIGNOFF_HEADER", "models.spice"), ("SIGNOFF_NETLIST", "netlist.spice")):
+        (folder / name).write_text("* empty\n")
+        monkeypatch.setenv(variable, str(folder / name))
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+
+
 def test_command_exits_non_zero_on_a_failed_block(tmp_path, monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    signoff_run(tmp_path, monkeypatch)
     monkeypatch.setattr(fit, "simulate", lambda deck, folder: None)
     assert fit.main() == 1
-    assert "model:" in capsys.readouterr().err
+    assert "mfp_op.txt" in capsys.readouterr().err
+    assert (tmp_path / "cells.spice").read_text() == "* empty\n"
+
+
+def test_command_exits_non_zero_without_its_netlist(tmp_path, monkeypatch, capsys):
+    signoff_run(tmp_path, monkeypatch)
+    monkeypatch.delenv("SIGNOFF_NETLIST")
+    assert fit.main() == 1
+    assert "SIGNOFF_NETLIST" in capsys.readouterr().err
