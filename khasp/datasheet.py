@@ -9,7 +9,8 @@ from pathlib import Path
 import matplotlib.pyplot as plt
 
 from khasp import measure
-from khasp.measure import MeasureError, column, read_scalars, read_table
+from khasp.measure import MeasureError, read_scalars, read_table, real_column
+from khasp.post import pulse_of, signed_charge
 
 CONFIG = Path("signoff/khasp.toml")
 PULSE_CORNERS = ("tt", "ss_hot", "ff_cold")
@@ -24,17 +25,12 @@ DPI = 100
 
 def read_pulse(folder):
     """OUT less its baseline (mV) against time from half the strip charge (ns), and the pulse figures."""
-    charge = read_scalars(folder / "charge.txt")
-    if "electrons" not in charge:
-        raise MeasureError(f"{folder / 'charge.txt'}: no value for electrons")
-    electrons = charge["electrons"]
     table = read_table(folder / "pulse.txt")
-    time = column(table, "time")
-    out = column(table, "v(out)")
-    strip = column(table, "i(vstrip)")
-    figures = measure.pulse_figures(time, out, strip, 1 if electrons > 0 else -1, abs(electrons))
-    half_charge = measure.half_charge_time(time, strip)
-    return (time - half_charge) * 1e9, out * 1e3 - figures["baseline_mv"], figures
+    figures = pulse_of(table, "v(out)", signed_charge(folder))
+    time = real_column(table, "time")
+    half_charge = measure.half_charge_time(time, real_column(table, "i(vstrip)"))
+    out_mv = real_column(table, "v(out)") * 1e3 - figures["baseline_mv"]
+    return (time - half_charge) * 1e9, out_mv, figures
 
 
 def run_folder(runs, name):

@@ -12,6 +12,7 @@ from scipy import optimize, signal
 
 from khasp import measure
 from khasp.measure import MeasureError, read_scalars, read_table, real_column
+from khasp.post import run_folder, show
 from khasp.model import Channel, ModelError, Noise, Preamplifier, Shaper, strip_current
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -272,18 +273,9 @@ def compare(folder, channel):
     return model, transistors
 
 
-def show(name, value):
-    if not math.isfinite(value):
-        raise FitError(f"{name} is {value!r}")
-    print(f"{name} = {value:.6g}")
-
-
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", ""))
-    if not os.environ.get("SIGNOFF_DIR") or not folder.is_dir():
-        print("model: SIGNOFF_DIR is not a folder", file=sys.stderr)
-        return 1
     try:
+        folder = run_folder()
         channel, quality = characterise(folder)
         model, transistors = compare(folder, channel)
     except (FitError, MeasureError, ModelError) as error:

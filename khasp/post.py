@@ -58,18 +58,24 @@ def pulse(folder):
         show(name, figures[name])
 
 
-def linearity(folder):
+def linearity_runs(folder):
+    """Each transient of the linearity bench, as its signed charge and its table."""
     listed = read_scalars(folder / "charges.txt")
-    runs = np.array([listed[f"electrons_{index}"] for index in range(len(listed))])
-    peaks_mv = []
+    for index in range(len(listed)):
+        yield listed[f"electrons_{index}"], read_table(folder / f"linearity_{index}.txt")
+
+
+def linearity(folder):
+    runs, peaks_mv = [], []
     shaper = {}
-    for index, electrons in enumerate(runs):
-        table = read_table(folder / f"linearity_{index}.txt")
+    for electrons, table in linearity_runs(folder):
+        runs.append(electrons)
         figures = pulse_of(table, "v(out)", electrons)
         peaks_mv.append(math.copysign(figures["peak_mv"], electrons))
         shaper_out = real_column(table, "v(xchannel.sha_out)")
         shaper[electrons] = (shaper_out.min(), shaper_out.max())
 
+    runs = np.array(runs)
     fit = measure.line_fit(runs / 1000, peaks_mv)
     show("gain_mv_per_ke", fit["gain_mv_per_ke"])
     show("error_pct", fit["error_pct"])
@@ -78,11 +84,17 @@ def linearity(folder):
     show("shaper_high_v", max(high for electrons, (_, high) in shaper.items() if abs(electrons) == largest))
 
 
-def noise(folder):
+def enc_of(folder):
+    """ENC in electrons and the integrated output noise in V, of one noise bench run."""
     electrons = signed_charge(folder)
     total = read_scalars(folder / "noise_total.txt")["onoise_total"]
     figures = pulse_of(read_table(folder / "pulse.txt"), "v(out)", electrons)
-    show("enc_e", measure.enc(total, figures["peak_mv"] * 1e-3, abs(electrons)))
+    return measure.enc(total, figures["peak_mv"] * 1e-3, abs(electrons)), total
+
+
+def noise(folder):
+    enc, total = enc_of(folder)
+    show("enc_e", enc)
     show("onoise_uv", total * 1e6)
 
 

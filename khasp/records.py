@@ -7,8 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
-from khasp import measure
-from khasp.measure import MeasureError, read_scalars, read_table, real_column
+from khasp import measure, post
+from khasp.measure import MeasureError
 from khasp.model import ELECTRON, Channel, ModelError, strip_current
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
@@ -102,11 +102,7 @@ def enc_record(runs, noise_runs, folder):
     transistors = []
     for detector, run in swept_folders(noise_runs, "noise", "tt", "cdet").items():
         detector_pf = detector * 1e12
-        values = read_scalars(run / "noise_total.txt")
-        table = read_table(run / "pulse.txt")
-        peak = measure.pulse_figures(real_column(table, "time"), real_column(table, "v(out)"),
-                                     real_column(table, "i(vstrip)"), 1, MIP)["peak_mv"]
-        enc = measure.enc(values["onoise_total"], peak * 1e-3, MIP)
+        enc, _ = post.enc_of(run)
         transistors.append((float(detector_pf), enc))
         points.append(("tt", "transistors", float(detector_pf), enc))
     axes.plot(*zip(*transistors), "ko", label="transistors tt")
@@ -128,43 +124,36 @@ def enc_record(runs, noise_runs, folder):
 LINEARITY_CHARGES = [sign * ke * 1000 for sign in (-1, 1) for ke in (6, 12, 24, 36, 48, 60, 72, 84, 96)]
 
 
+def deviation_pct(charges, peaks):
+    """Line fit of signed peaks against charges, and each point's deviation in % of full scale."""
+    fit = measure.line_fit([electrons / 1000 for electrons in charges], peaks)
+    full_scale = max(abs(peak) for peak in peaks)
+    return fit, [100 * (peak - fit["gain_mv_per_ke"] * electrons / 1000 - fit["intercept_mv"])
+                 / full_scale for electrons, peak in zip(charges, peaks)]
+
+
 def linearity_record(runs, bench_runs, folder):
     rows, summary = [], []
     pyplot = figure()
     axes = pyplot.figure(figsize=(4.5, 3.0)).gca()
     for corner in CORNERS:
-        channel = channel_at(runs, corner)
         charges = sorted(LINEARITY_CHARGES)
-        peaks = [model_peak_mv(channel, electrons) for electrons in charges]
-        fit = measure.line_fit([electrons / 1000 for electrons in charges], peaks)
-        residual = [peak - (fit["gain_mv_per_ke"] * electrons / 1000 + fit["intercept_mv"])
-                    for electrons, peak in zip(charges, peaks)]
-        full_scale = max(abs(peak) for peak in peaks)
+        peaks = [model_peak_mv(channel_at(runs, corner), electrons) for electrons in charges]
+        fit, deviation = deviation_pct(charges, peaks)
         rows += [(corner, "model", electrons, peak) for electrons, peak in zip(charges, peaks)]
         summary.append((corner, "model", fit["gain_mv_per_ke"], fit["error_pct"]))
-        axes.plot([electrons / 1000 for electrons in charges],
-                  [100 * value / full_scale for value in residual], label=f"model {corner}")
+        axes.plot([electrons / 1000 for electrons in charges], deviation, label=f"model {corner}")
 
     # the linearity bench's points beside the model
     for corner in CORNERS:
-        run = run_folder(bench_runs, "linearity", corner)
-        charges_by_index = read_scalars(run / "charges.txt")
         charges, peaks = [], []
-        for index in range(len(charges_by_index)):
-            electrons = charges_by_index[f"electrons_{index}"]
-            table = read_table(run / f"linearity_{index}.txt")
-            polarity = 1 if electrons > 0 else -1
-            figures = measure.pulse_figures(real_column(table, "time"), real_column(table, "v(out)"),
-                                            real_column(table, "i(vstrip)"), polarity, abs(electrons))
+        for electrons, table in post.linearity_runs(run_folder(bench_runs, "linearity", corner)):
             charges.append(electrons)
-            peaks.append(polarity * figures["peak_mv"])
-        fit = measure.line_fit([electrons / 1000 for electrons in charges], peaks)
-        full_scale = max(abs(peak) for peak in peaks)
-        residual = [100 * (peak - fit["gain_mv_per_ke"] * electrons / 1000 - fit["intercept_mv"])
-                    / full_scale for electrons, peak in zip(charges, peaks)]
+            peaks.append(math.copysign(post.pulse_of(table, "v(out)", electrons)["peak_mv"], electrons))
+        fit, deviation = deviation_pct(charges, peaks)
         rows += [(corner, "transistors", electrons, peak) for electrons, peak in zip(charges, peaks)]
         summary.append((corner, "transistors", fit["gain_mv_per_ke"], fit["error_pct"]))
-        axes.plot([electrons / 1000 for electrons in charges], residual, "o", markersize=3,
+        axes.plot([electrons / 1000 for electrons in charges], deviation, "o", markersize=3,
                   label=f"transistors {corner}")
     axes.set_xlabel("charge (ke)")
     axes.set_ylabel("deviation from line (% of full scale)")
