@@ -9,7 +9,7 @@ KHASP loop: preamplifier and shaper loop gain by double injection at FB
 XPREAMP IN FB_PRE_PIN PRE_OUT IPRE IFP VDDI VDD VSS khasp_preamp
 XSHAPER PRE_OUT SUM FB_SHA_PIN SHA_OUT ISHA IFS VREF_SH VDD VSS khasp_shaper
 XBUFFER SHA_OUT OUT IBUF VDD VSS khasp_buffer
-XBIAS IREF TRIM3 TRIM2 TRIM1 TRIM0 IPRE ISHA IBUF IFP IFS VREF_SH VDD VSS khasp_bias
+XBIAS IREF TRIM3 TRIM2 TRIM1 TRIM0 IPRE ISHA IBUF IFP IFS IPZ VREF_SH VDDI VDD VSS khasp_bias
 XINJECT IN TP CAL_H CAL_L VDD VSS khasp_inject
 CW_PRE_OUT PRE_OUT VSS 30f
 CW_SHA_OUT SHA_OUT VSS 20f

@@ -1,4 +1,4 @@
-.subckt khasp_bias IREF TRIM3 TRIM2 TRIM1 TRIM0 IPRE ISHA IBUF IFP IFS VREF_SH VDD VSS
+.subckt khasp_bias IREF TRIM3 TRIM2 TRIM1 TRIM0 IPRE ISHA IBUF IFP IFS IPZ VREF_SH VDDI VDD VSS
 
 * REFERENCE
 * The IREF pin is also the cascode gate line. The two segments drop about
@@ -55,6 +55,11 @@ XMBUF5 buf_mid vbn VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=9 ad=0.87 as=0.87 pd=6.
 * series read 4 to 7 % low in these models, while L = 18 reads about 1 % high.
 XMFPC IFP IREF fp_mid VSS sky130_fd_pr__nfet_01v8 W=1.5 L=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMFP fp_mid vbn VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=18 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* IPZ 1 UA
+* the same branch as IFP, so the two replicas run from matched currents
+XMPZC IPZ IREF pz_mid VSS sky130_fd_pr__nfet_01v8 W=1.5 L=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMPZ pz_mid vbn VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=18 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * TRIM FEED
 * The IFS units run from their own diode. Sharing vbn would need a 133:1
@@ -184,7 +189,9 @@ XRDIV50 VDD tap49 VSS sky130_fd_pr__res_high_po_0p69 l=12.7
 
 * 10.9 pF, filter corner 200 kHz at tt and 266 kHz at ff_cold (res and cap low)
 * one instance with m=6, because a filter is matched to nothing
-XCREF VREF_SH VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30 m=6
+* The filter returns to VDDI, the reference of the input. Returned to VSS it carried a
+* VSS step onto VREF_SH whole, which the shaper raises by 1 + Cc/Cf2.
+XCREF VREF_SH VDDI sky130_fd_pr__cap_mim_m3_1 W=30 L=30 m=6
 
 * WIRE LOADS
 cw_iref IREF VSS 15f
@@ -196,6 +203,7 @@ cw_isha ISHA VSS 10f
 cw_ibuf IBUF VSS 10f
 cw_ifp IFP VSS 10f
 cw_ifs IFS VSS 10f
+cw_ipz IPZ VSS 10f
 cw_vref_sh VREF_SH VSS 10f
 
 .ends khasp_bias

@@ -7,7 +7,7 @@ KHASP model: Mfp's large-signal current, forced through the preamplifier's feedb
 .include ../khasp_supplies.spice
 
 XPREAMP IN IN PRE_OUT IPRE IFP VDDI VDD VSS khasp_preamp
-XBIAS IREF TRIM3 TRIM2 TRIM1 TRIM0 IPRE ISHA IBUF IFP IFS VREF_SH VDD VSS khasp_bias
+XBIAS IREF TRIM3 TRIM2 TRIM1 TRIM0 IPRE ISHA IBUF IFP IFS IPZ VREF_SH VDDI VDD VSS khasp_bias
 CW_PRE_OUT PRE_OUT VSS 30f
 
 * OTHER BIAS OUTPUTS

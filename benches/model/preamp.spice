@@ -7,7 +7,7 @@ KHASP model: preamplifier with its bias, loaded by the shaper
 .include ../khasp_supplies.spice
 
 XPREAMP IN IN PRE_OUT IPRE IFP VDDI VDD VSS khasp_preamp
-XBIAS IREF TRIM3 TRIM2 TRIM1 TRIM0 IPRE ISHA IBUF IFP IFS VREF_SH VDD VSS khasp_bias
+XBIAS IREF TRIM3 TRIM2 TRIM1 TRIM0 IPRE ISHA IBUF IFP IFS IPZ VREF_SH VDDI VDD VSS khasp_bias
 
 * NEXT STAGE
 * The preamplifier's closed-loop output impedance is a few kOhm and the shaper's summing

@@ -9,7 +9,7 @@ KHASP model: shaper and buffer with their bias, driven by preamplifier-like step
 
 XSHAPER PRE_OUT SUM SUM SHA_OUT ISHA IFS VREF_SH VDD VSS khasp_shaper
 XBUFFER SHA_OUT OUT IBUF VDD VSS khasp_buffer
-XBIAS IREF TRIM3 TRIM2 TRIM1 TRIM0 IPRE ISHA IBUF IFP IFS VREF_SH VDD VSS khasp_bias
+XBIAS IREF TRIM3 TRIM2 TRIM1 TRIM0 IPRE ISHA IBUF IFP IFS IPZ VREF_SH VDDI VDD VSS khasp_bias
 CW_PRE_OUT PRE_OUT VSS 30f
 CW_SHA_OUT SHA_OUT VSS 20f
 CW_VREF_SH VREF_SH VSS 20f
