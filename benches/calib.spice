@@ -17,7 +17,9 @@ ISTRIP 0 STRIP 0
 set wr_singlescale
 set wr_vecnames
 print t_rise t_fall window > calib_setup.txt
-tran 0.1n 1.6u
+* A 0.5 ns step cap read both peaks 0.01 mV high against a 0.05 ns cap, and 0.25 ns
+* reads them within 0.003 mV.
+tran 0.1n 1.6u 0 0.25n
 wrdata calib.txt v(out)
 .endc
 .end

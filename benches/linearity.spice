@@ -18,7 +18,7 @@ let index = 0
 foreach charge -96000 -72000 -48000 -24000 -12000 12000 24000 48000 72000 96000
   alterparam electrons = $charge
   reset
-  tran 0.1n 400n
+  tran 0.1n 400n 0 0.5n
   wrdata linearity_{$&index}.txt v(out) v(xchannel.sha_out) i(vstrip)
   echo "electrons_{$&index} = $charge" >> charges.txt
   let index = index + 1

@@ -19,7 +19,7 @@ op
 noise v(out) ISTRIP dec 20 1k 1g
 print onoise_total > noise_total.txt
 print electrons > charge.txt
-tran 0.1n 400n
+tran 0.1n 400n 0 0.5n
 wrdata pulse.txt v(out) i(vstrip)
 .endc
 .end

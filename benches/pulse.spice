@@ -24,7 +24,7 @@ let vref_sh_v = v(xchannel.vref_sh)
 let preamp_offset_mv = (v(xchannel.pre_out) - v(in))*1000
 print mfs_gate_offset_mv vdd_less_vgr_v vddi_less_gfp_v vref_sh_v preamp_offset_mv
 print electrons > charge.txt
-tran 0.1n 400n
+tran 0.1n 400n 0 0.5n
 wrdata pulse.txt v(out) v(xchannel.pre_out) v(xchannel.sha_out) i(vstrip)
 .endc
 .end

@@ -372,7 +372,7 @@ VDDI disturbance
 
 The source of the pfet input device is the reference of IN, while the strip returns to
 ground through the detector. A step on VDDI therefore moves IN with it, and the detector
-capacitance takes a charge that the channel cannot tell from a hit. We measured this with
+capacitance takes a charge that the channel cannot tell from a hit. This was simulated with
 a 1 mV VDDI step with a 1 ns edge, VDD and VSS quiet, and converted the largest OUT
 excursion into input charge with the gain of a 24,000 e strip pulse in the same run.
 
