@@ -5,7 +5,7 @@ KHASP write: 24,000 e strip pulse written at 40 MHz into two alternating 1 pF ce
 .include ../spice/khasp_channel.spice
 .include khasp_fixture.spice
 .csparam electrons={electrons} write_period={write_period} write_edge={write_edge}
-.csparam opening_first={write_first} opening_second={write_first + write_period/2}
+.csparam write_base={write_first}
 
 XCHANNEL IN OUT IREF TRIM3 TRIM2 TRIM1 TRIM0 TP CAL_H CAL_L VDDI VDD VSS khasp_channel
 VTP TP_DRIVE 0 0
@@ -32,19 +32,34 @@ XCELL_SECOND CELL_SECOND VSS sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2
 set wr_singlescale
 set wr_vecnames
 print electrons > charge.txt
-print write_period write_edge opening_first opening_second > write_setup.txt
+print write_period write_edge > write_setup.txt
 
 * CLOCKED
+* The clock's phase against the strip pulse is stepped over half a period, because the
+* second cell opens half a period after the first: the four phases put an opening every
+* 3.125 ns of the period, and a shift of half a period would repeat the same instants
+* with the cells swapped. A reset evaluates write_base again, so the first phase is kept
+* in a vector of its own.
 alterparam write_clock = 1
-reset
-tran 0.1n 250n
-wrdata write_clocked.txt v(cell) v(cell_second) v(out) i(vstrip)
+setplot const
+let index = 0
+let base_first = write_base
+foreach shift 0 3.125e-9 6.25e-9 9.375e-9
+  let first = base_first + $shift
+  alterparam write_first = $&first
+  reset
+  tran 0.1n 180n
+  wrdata write_clocked_{$&index}.txt v(cell) v(cell_second) v(out) i(vstrip)
+  echo "phase_{$&index} = $shift" >> write_phases.txt
+  echo "first_{$&index} = $&first" >> write_phases.txt
+  let index = index + 1
+end
 
 * HELD
 * The first switch is held closed and the second open, which is the load of every other bench.
 alterparam write_clock = 0
 reset
-tran 0.1n 250n
+tran 0.1n 180n
 wrdata write_held.txt v(cell) v(out) i(vstrip)
 .endc
 .end

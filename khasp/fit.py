@@ -8,12 +8,13 @@ import sys
 from pathlib import Path
 
 import numpy as np
-from scipy import optimize, signal
+from scipy import optimize
 
 from khasp import measure
 from khasp.measure import MeasureError, read_scalars, read_table, real_column
 from khasp.post import run_folder, show
-from khasp.model import Channel, ModelError, Noise, Preamplifier, Shaper, strip_current
+from khasp.model import (ELECTRON, Channel, ModelError, Noise, Preamplifier, Shaper, strip_current,
+                          transient)
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
@@ -130,28 +131,47 @@ def preamp_noise(folder):
     return log_fit(frequency, measured, density, [1e-26, 1e-18, 1e-12, 3e-12], "preamplifier")
 
 
+def preamp_pulses(folder, level):
+    """Each pulse's charge, strip current and output swing on the fit grid, by charge.
+
+    The model is compared with the channel at 24,000 e, so a pulse of that size here
+    would let the comparison replay the fit.
+    """
+    charges = read_scalars(folder / "preamp_pulses.txt")
+    pulses = []
+    for name, electrons in sorted(charges.items(), key=lambda item: item[1]):
+        if abs(electrons) == ELECTRONS:
+            raise FitError(f"{folder / 'preamp_pulses.txt'}: {name} carries the {ELECTRONS} e "
+                           "that the model is compared on")
+        time, response = on_grid(read_table(folder / f"preamp_{name}.txt"), "v(pre_out)")
+        pulses.append((electrons, time, strip_current(time, electrons), response - level))
+    if not (pulses[0][0] < 0 < pulses[-1][0]):
+        raise FitError(f"{folder / 'preamp_pulses.txt'}: pulses of both polarities are needed")
+    return pulses
+
+
 def fit_preamp(folder):
     swing, current = mfp_table(folder, read_scalars(folder / "mfp_op.txt"))
     parallel, white, flicker, capacitance = preamp_noise(folder)
 
-    # charge gains and rise from a pulse of each polarity; Mfp's table sets the reset
+    # charge gains and rise from pulses of each polarity; Mfp's table sets the reset
     operating_point = read_scalars(folder / "preamp_op.txt")
-    pulses = []
-    for name, electrons in (("preamp_pulse.txt", ELECTRONS), ("preamp_pulse_negative.txt", -ELECTRONS)):
-        time, response = on_grid(read_table(folder / name), "v(pre_out)")
-        pulses.append((time, strip_current(time, electrons), response - operating_point["pre_out_v"]))
+    pulses = preamp_pulses(folder, operating_point["pre_out_v"])
 
     def preamp(parameters):
         negative, positive, *taus = parameters
         return Preamplifier(negative * 1e12, positive * 1e12, *(tau * 1e-9 for tau in taus),
                             DETECTOR, capacitance, swing, current)
 
+    # each pulse in mV per 24,000 e, so the large ones do not outweigh the small
     def residual(parameters):
         amplifier = preamp(parameters)
-        return np.concatenate([(amplifier.respond(time, strip, DETECTOR)[0] - response) * 1e3
-                               for time, strip, response in pulses])
+        return np.concatenate([(amplifier.respond(time, strip, DETECTOR)[0] - response)
+                               * 1e3 * ELECTRONS / abs(electrons)
+                               for electrons, time, strip, response in pulses])
 
-    gain = abs(pulses[0][2]).max() / (ELECTRONS * 1.602177e-19) * 1e-12
+    electrons, _, _, response = pulses[-1]
+    gain = abs(response).max() / (electrons * ELECTRON) * 1e-12
     result = optimize.least_squares(residual, [gain, gain, 4.0, 8.0, 12.0],
                                     bounds=([0.1, 0.1, 0.1, 0.0, 0.0], [100, 100, 100, 200, 200]))
     fitted = converged(result, "preamplifier pulses")
@@ -176,6 +196,25 @@ def shaper_steps(folder):
     return steps
 
 
+def pole_zero_guess(time, pre, sha, gain_tau_d):
+    """First guess of tau_pz and tau_block in us, from the tail of a held unit step.
+
+    Long after the step the shaper output is -gain tau_d g exp(-c t) with g = 1/tau_pz and
+    c = 1/tau_block. Returns None when the tail is under 0.1% of the peak, as with no cell.
+    """
+    start = time[np.argmax(np.abs(pre) >= 0.5)]
+    late = time > (start + time[-1]) / 2
+    tail = sha[late]
+    if np.abs(tail).max() < 1e-3 * np.abs(sha).max():
+        return None
+    if not np.all(tail < 0):
+        raise FitError("the shaper's tail after a held step changes sign, which no cell gives")
+    slope, intercept = np.polyfit(time[late] - start, np.log(-tail), 1)
+    if not slope < 0:
+        raise FitError(f"the shaper's tail after a held step grows ({-1 / slope * 1e6:.3g} us)")
+    return gain_tau_d / math.exp(intercept) * 1e6, -1 / slope * 1e6
+
+
 def signed_peak(values, polarity):
     return polarity * np.max(polarity * values)
 
@@ -193,23 +232,28 @@ def fit_shaper(folder):
     (first, time, *one), (second, _, *other) = small
     pre, sha, out = ((a - b) / (first - second) for a, b in zip(one, other))
 
-    def shaper_of(gain, tau_d, tau_2, damping, buffer_gain=1.0, tau_buffer=0.0):
-        return Shaper(gain, tau_d * 1e-9, tau_2 * 1e-9, damping, buffer_gain, tau_buffer * 1e-9)
+    def shaper_of(gain, tau_d, tau_2, damping, tau_pz=0.0, tau_block=0.0, buffer_gain=1.0,
+                  tau_buffer=0.0):
+        return Shaper(gain, tau_d * 1e-9, tau_2 * 1e-9, damping, buffer_gain, tau_buffer * 1e-9,
+                      tau_pz=tau_pz * 1e-6, tau_block=tau_block * 1e-6)
 
     def shaper_residual(parameters):
         return (shaper_of(*parameters).linear(time, pre) - sha) * 1e2
 
-    gain, tau_d, tau_2, damping = converged(optimize.least_squares(
-        shaper_residual, [8.0, 20.0, 4.0, 1.0], bounds=([0.1, 1, 0.1, 0.2], [50, 200, 100, 10])),
-        "shaper step")
+    guess, low, high = [8.0, 20.0, 4.0, 1.0], [0.1, 1, 0.1, 0.2], [50, 200, 100, 10]
+    tail = pole_zero_guess(time, pre, sha, guess[0] * guess[1] * 1e-9)
+    if tail:
+        guess, low, high = guess + list(tail), low + [0.01, 0.01], high + [100, 1000]
+    linear = converged(optimize.least_squares(shaper_residual, guess, bounds=(low, high),
+                                              x_scale="jac"), "shaper step")
 
     def buffer_residual(parameters):
-        lag = signal.lti([parameters[0]], [parameters[1] * 1e-9, 1.0])
-        return (signal.lsim(lag, sha, time)[1] - out) * 1e2
+        return (transient([parameters[0]], [parameters[1] * 1e-9, 1.0], time, sha) - out) * 1e2
 
     buffer_gain, tau_buffer = converged(optimize.least_squares(
         buffer_residual, [0.9, 0.5], bounds=([0.1, 0.0], [1.5, 50])), "buffer")
-    shaper = shaper_of(gain, tau_d, tau_2, damping, buffer_gain, tau_buffer)
+    gain, tau_d, tau_2, damping, tau_pz, tau_block = (*linear, 0.0, 0.0)[:6]
+    shaper = shaper_of(gain, tau_d, tau_2, damping, tau_pz, tau_block, buffer_gain, tau_buffer)
 
     # nonlinearity from the peaks of every step, each weighed by its size
     linear_peaks, peaks = [], []
@@ -244,11 +288,26 @@ def shaper_noise(folder):
 
 # COMMAND BENCH
 
+def write_level(folder):
+    """PRE_OUT's DC for the shaper deck, from the Mfp deck's operating point at this corner."""
+    level = read_scalars(folder / "mfp_op.txt")["pre_out_v"]
+    (folder / "pre_out_level.spice").write_text(f".param pre_out_level={level:.9g}\n")
+
+
+def error_pct(model_peak, transistor_peak):
+    """The model's peak against the transistors', in percent of the latter."""
+    if not transistor_peak > 0:
+        raise FitError(f"transistor peak of {transistor_peak!r} is not positive")
+    return 100 * (model_peak - transistor_peak) / transistor_peak
+
+
 def characterise(folder):
     """Block runs and fits; returns the channel model and the fit's own figures."""
     (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
     run_netlists(folder)
-    for block in ("mfp", "preamp", "shaper"):
+    simulate(DECKS / "mfp.spice", folder)
+    write_level(folder)
+    for block in ("preamp", "shaper"):
         simulate(DECKS / f"{block}.spice", folder)
     preamp, (parallel, white, flicker), preamp_quality = fit_preamp(folder)
     shaper, baseline, nonlinear_error = fit_shaper(folder)
@@ -278,13 +337,14 @@ def main():
         folder = run_folder()
         channel, quality = characterise(folder)
         model, transistors = compare(folder, channel)
+        agreement = error_pct(model["peak_mv"], transistors["peak_mv"])
     except (FitError, MeasureError, ModelError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
     (folder / "parameters.json").write_text(json.dumps(channel.parameters(), indent=1))
 
     preamp, shaper = channel.preamp, channel.shaper
-    show("error_pct", 100 * (model["peak_mv"] - transistors["peak_mv"]) / transistors["peak_mv"])
+    show("error_pct", agreement)
     show("model_peak_mv", model["peak_mv"])
     show("transistor_peak_mv", transistors["peak_mv"])
     show("model_peaking_ns", model["peaking_ns"])
@@ -303,6 +363,8 @@ def main():
     show("damping", shaper.damping)
     show("buffer_gain", shaper.buffer_gain)
     show("tau_buffer_ns", shaper.tau_buffer * 1e9)
+    show("tau_pz_ns", shaper.tau_pz * 1e9)
+    show("tau_block_ns", shaper.tau_block * 1e9)
     show("gain_positive", shaper.polarity_gains[0])
     show("gain_negative", shaper.polarity_gains[1])
     for name, value in quality.items():

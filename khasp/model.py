@@ -1,8 +1,9 @@
+import bisect
 import math
 from dataclasses import asdict, dataclass
 
 import numpy as np
-from scipy import signal
+from scipy import linalg, signal
 
 ELECTRON = 1.602177e-19  # C
 
@@ -12,6 +13,48 @@ NOISE_BAND = (1e3, 1e9)  # Hz
 
 class ModelError(Exception):
     pass
+
+
+def transient(numerator, denominator, time, values):
+    """Response of a transfer function in s to an input that starts from zero.
+
+    As lsim does, the input is taken to be linear between samples (first-order hold),
+    but the sampled system runs as second-order sections, which is many times faster.
+    The time grid must be even.
+    """
+    time = np.asarray(time, dtype=float)
+    step = time[1] - time[0]
+    if not np.allclose(np.diff(time), step, rtol=1e-6, atol=0):
+        raise ModelError("transient: the time grid is not even")
+
+    # In seconds the coefficients span some 40 decades, and the conversion to a state
+    # space loses its precision, so the polynomials are taken in nanoseconds.
+    def in_ns(polynomial):
+        polynomial = np.trim_zeros(np.atleast_1d(np.asarray(polynomial, dtype=float)), "f")
+        return polynomial * 1e9**np.arange(len(polynomial) - 1, -1, -1)
+
+    numerator, denominator = in_ns(numerator), in_ns(denominator)
+    if len(numerator) > len(denominator):
+        raise ModelError("transient: the transfer function is improper")
+    if len(denominator) == 1:
+        return np.asarray(values, dtype=float) * numerator[0] / denominator[0]
+    a, b, c, d, _ = signal.cont2discrete(signal.tf2ss(numerator, denominator), step * 1e9,
+                                         method="foh")
+
+    # Zeros come from the system's pencil and poles from its matrix. ss2zpk goes through
+    # polynomials and loses six digits on the pole-zero cell's near cancellation, which
+    # is enough to spoil a fit's finite differences.
+    order = len(a)
+    pencil = np.block([[a, b], [c, d]])
+    identity = np.zeros_like(pencil)
+    identity[:order, :order] = np.eye(order)
+    zeros = linalg.eigvals(pencil, identity)
+    zeros = zeros[np.abs(zeros) < 1e6]
+    poles = linalg.eigvals(a)
+    point = 2.0
+    response = (c @ np.linalg.solve(point * np.eye(order) - a, b) + d)[0, 0]
+    gain = response * np.prod(point - poles) / np.prod(point - zeros)
+    return signal.sosfilt(signal.zpk2sos(zeros, poles, gain.real), values)
 
 
 def strip_current(time, electrons, start=100e-9, width=8e-9, edge=1e-9):
@@ -90,14 +133,22 @@ class Preamplifier:
 
     def respond(self, time, current, detector):
         """Output swing for an input current; returns (swing, out_of_range)."""
-        ideal = np.empty(len(time))
-        ideal[0] = 0.0
-        for k in range(1, len(time)):
-            step = time[k] - time[k - 1]
-            charge = (current[k] + current[k - 1]) / 2 * step
-            gain = self.charge_gain_negative if ideal[k - 1] <= 0 else self.charge_gain_positive
-            ideal[k] = ideal[k - 1] + gain * (self.returned_current(ideal[k - 1]) * step - charge)
-        _, output, _ = signal.lsim(signal.lti(*self.rise(detector)), ideal, time)
+        # Cf dv = i_mfp(v) dt - dq, stepped on plain floats for speed
+        steps = np.diff(time)
+        charges = (np.asarray(current[1:]) + np.asarray(current[:-1])) / 2 * steps
+        table_swing, table_current = self.swing.tolist(), self.current.tolist()
+        last = len(table_swing) - 1
+        swing = 0.0
+        ideal = [swing]
+        for step, charge in zip(steps.tolist(), charges.tolist()):
+            index = min(max(bisect.bisect_right(table_swing, swing), 1), last)
+            left, right = table_swing[index - 1], table_swing[index]
+            fraction = min(max((swing - left) / (right - left), 0.0), 1.0)
+            returned = table_current[index - 1] + fraction * (table_current[index] - table_current[index - 1])
+            gain = self.charge_gain_negative if swing <= 0 else self.charge_gain_positive
+            swing += gain * (returned * step - charge)
+            ideal.append(swing)
+        output = transient(*self.rise(detector), time, np.array(ideal))
         low, high = self.swing[0], self.swing[-1]
         out_of_range = (output < low) | (output > high)
         return np.clip(output, low, high), out_of_range
@@ -114,7 +165,13 @@ class Preamplifier:
 
 @dataclass
 class Shaper:
-    """Cc/Cf2 with the CR of Mfs and Cf2 (tau_d), the closed loop's pole pair, then the follower."""
+    """Cc/Cf2 with the CR of Mfs and Cf2 (tau_d), the closed loop's pole pair, then the follower.
+
+    The pole-zero cell puts Mpz (Rpz) in series with a blocking capacitor Cb across Cc. With
+    g = 1/(Rpz Cc) = 1/tau_pz and c = 1/(Rpz Cb) = 1/tau_block, the coupling admittance is
+    Cc s (s + c + g)/(s + c) instead of Cc s, so the transfer gains that factor. A zero in
+    either time constant means no cell, and the factor is 1.
+    """
     gain: float           # Cc/Cf2, inverting
     tau_d: float          # s
     tau_2: float          # s, closed-loop pole pair 1 + 2 damping s tau_2 + (s tau_2)^2
@@ -123,10 +180,19 @@ class Shaper:
     tau_buffer: float     # s
     polarity_gains: tuple = (1.0, 1.0)  # on positive and on negative output swings
     coefficients: tuple = ()          # terms of second and higher order, 1/V, 1/V^2, ...
+    tau_pz: float = 0.0     # s, Rpz Cc
+    tau_block: float = 0.0  # s, Rpz Cb
+
+    def pole_zero(self):
+        """The cell's factor (s + c + g)/(s + c), as numerator and denominator in s tau_block."""
+        if self.tau_pz <= 0 or self.tau_block <= 0:
+            return [1.0], [1.0]
+        return [self.tau_block, 1 + self.tau_block / self.tau_pz], [self.tau_block, 1.0]
 
     def system(self):
-        numerator = [-self.gain * self.buffer_gain * self.tau_d, 0.0]
-        denominator = np.array([1.0])
+        zero, pole = self.pole_zero()
+        numerator = np.polymul([-self.gain * self.buffer_gain * self.tau_d, 0.0], zero)
+        denominator = np.array(pole)
         if self.tau_d > 0:
             denominator = np.polymul(denominator, [self.tau_d, 1.0])
         if self.tau_2 > 0:
@@ -137,8 +203,8 @@ class Shaper:
 
     def linear(self, time, preamp_swing):
         """Output swing for a preamplifier swing, before the nonlinearity."""
-        _, output, _ = signal.lsim(self.system(), preamp_swing, time)
-        return output
+        system = self.system()
+        return transient(system.num, system.den, time, preamp_swing)
 
     def distort(self, linear_swing):
         """Output swing for a linear swing. Mfs's gate-channel charge splits unevenly between

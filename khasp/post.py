@@ -209,12 +209,15 @@ def cell_amplitudes(time, cell, instants, edge):
 
 
 def write(folder):
-    setup = read_setup(folder / "write_setup.txt",
-                       ("write_period", "write_edge", "opening_first", "opening_second"))
+    setup = read_setup(folder / "write_setup.txt", ("write_period", "write_edge"))
+    listed = read_scalars(folder / "write_phases.txt")
+    count = sum(1 for name in listed if name.startswith("phase_"))
+    if count < 4:
+        raise MeasureError(f"{listed.path}: {count} clock phases, four or more needed")
+    phases = [(listed[f"phase_{index}"], listed[f"first_{index}"]) for index in range(count)]
     electrons = signed_charge(folder)
     polarity = 1 if electrons > 0 else -1
     held = read_table(folder / "write_held.txt")
-    clocked = read_table(folder / "write_clocked.txt")
 
     # Reference from the held switch
     held_time = real_column(held, "time")
@@ -228,33 +231,41 @@ def write(folder):
     base = measure.baseline(held_time, reference, t_start)
     t_peak, _ = measure.peak(held_time, reference, polarity, t_start, base)
 
-    clocked_time = real_column(clocked, "time")
     period, edge = setup["write_period"], setup["write_edge"]
     if not (period > 0 and 0 < edge < period):
         raise MeasureError(f"write: period {period!r} s and edge {edge!r} s do not make a clock")
 
-    # Both cells against the reference
-    errors = []
+    # Both cells at every phase against the reference
+    errors = []   # (signed error in %, phase in s)
     changes = []
-    for vector, first in (("v(cell)", setup["opening_first"]),
-                          ("v(cell_second)", setup["opening_second"])):
-        openings = first + period * np.arange(int((clocked_time[-1] - first) // period) + 1)
-        before_strip = openings[openings < t_start]
-        if len(before_strip) == 0:
-            raise MeasureError(f"write: {vector} has no opening before the strip current "
-                               f"({t_start * 1e9:g} ns)")
-        instants = np.array([before_strip[-1], openings[np.argmin(np.abs(openings - t_peak))]])
+    for index, (phase, first) in enumerate(phases):
+        clocked = read_table(folder / f"write_clocked_{index}.txt")
+        clocked_time = real_column(clocked, "time")
+        phase_errors = []
+        for vector, opening in (("v(cell)", first), ("v(cell_second)", first + period / 2)):
+            openings = opening + period * np.arange(int((clocked_time[-1] - opening) // period) + 1)
+            before_strip = openings[openings < t_start]
+            if len(before_strip) == 0:
+                raise MeasureError(f"write: {vector} has no opening before the strip current "
+                                   f"({t_start * 1e9:g} ns) at phase {phase * 1e9:g} ns")
+            instants = np.array([before_strip[-1], openings[np.argmin(np.abs(openings - t_peak))]])
 
-        held_amplitude = float(np.diff(measure.sample(held_time, reference, instants))[0])
-        if not polarity * held_amplitude > 0:
-            raise MeasureError(f"write: held cell moves {held_amplitude * 1e3:.3g} mV between "
-                               f"{instants[0] * 1e9:g} and {instants[1] * 1e9:g} ns, so there "
-                               "is no pulse to compare")
-        written, after = cell_amplitudes(clocked_time, real_column(clocked, vector), instants, edge)
-        errors.append(abs(written - held_amplitude) / abs(held_amplitude) * 100)
-        changes.append((after - written) / written * 100)
+            held_amplitude = float(np.diff(measure.sample(held_time, reference, instants))[0])
+            if not polarity * held_amplitude > 0:
+                raise MeasureError(f"write: held cell moves {held_amplitude * 1e3:.3g} mV between "
+                                   f"{instants[0] * 1e9:g} and {instants[1] * 1e9:g} ns, so there "
+                                   "is no pulse to compare")
+            written, after = cell_amplitudes(clocked_time, real_column(clocked, vector), instants, edge)
+            phase_errors.append((written - held_amplitude) / held_amplitude * 100)
+            changes.append((after - written) / written * 100)
+        worst = max(phase_errors, key=abs)
+        show(f"phase_{index}_ns", phase * 1e9)
+        show(f"phase_{index}_error_pct", worst)
+        errors.append((worst, phase))
 
-    show("write_error_pct", max(errors))
+    worst, phase = max(errors, key=lambda item: abs(item[0]))
+    show("write_error_pct", abs(worst))
+    show("write_error_phase_ns", phase * 1e9)
     show("opening_change_pct", max(changes, key=abs))
 
 

@@ -1,4 +1,5 @@
 import math
+import runpy
 import shutil
 from pathlib import Path
 
@@ -7,7 +8,7 @@ import pytest
 
 from khasp import fit
 from khasp.measure import MeasureError
-from khasp.model import ELECTRON, Channel, Noise, Preamplifier, Shaper
+from khasp.model import ELECTRON, Channel, Noise, Preamplifier, Shaper, strip_current
 
 CASES = Path(__file__).parent / "cases"
 FEEDBACK = 200e-15  # F
@@ -68,6 +69,101 @@ def test_current_beyond_mfp_leaves_the_range():
     assert out_of_range[-1]
 
 
+# POLARITY
+
+@pytest.mark.parametrize("negative, positive", [(1 / 220e-15, 1 / 240e-15), (1 / 240e-15, 1 / 220e-15)])
+def test_charge_gain_follows_the_sign_of_the_swing(negative, positive):
+    """Positive charge pulls the output down, so its step is Q/Cf of a negative swing."""
+    swing = np.linspace(-1.0, 1.0, 21)
+    amplifier = Preamplifier(negative, positive, 0.0, 0.0, 0.0, 10e-12, 2e-12, swing, 0 * swing)
+    time = np.arange(0.0, 200e-9, 0.1e-9)
+    for electrons, gain in ((24000, negative), (-24000, positive)):
+        step, _ = amplifier.respond(time, strip_current(time, electrons), 10e-12)
+        assert step[-1] == pytest.approx(-electrons * ELECTRON * gain, rel=1e-9)
+
+
+@pytest.mark.parametrize("gains", [(1.02, 0.98), (0.98, 1.02)])
+def test_distortion_takes_the_gain_of_each_polarity(gains):
+    shaper = Shaper(8.0, 19e-9, 3e-9, 1.2, 0.9, 0.0, polarity_gains=gains, coefficients=(0.5,))
+    output = shaper.distort(np.array([0.1, -0.1]))
+    assert output == pytest.approx([0.1 * gains[0] + 0.005, -0.1 * gains[1] + 0.005], rel=1e-12)
+
+
+# POLE-ZERO CELL
+# Rf Cf of 375 ns, and Cb ten times Cc with Rpz set so that c + g = a
+
+RESET = 375e-9  # s, Rf Cf
+BLOCK_RATIO = 10  # Cb/Cc
+TAU_PZ = RESET * (1 + 1 / BLOCK_RATIO)  # s, Rpz Cc, from 1/(Rpz Cb) + 1/(Rpz Cc) = 1/(Rf Cf)
+
+
+def cell_shaper(tau_pz=TAU_PZ, tau_block=TAU_PZ * BLOCK_RATIO):
+    return Shaper(8.0, 19e-9, 3e-9, 1.2, 0.9, 0.6e-9, tau_pz=tau_pz, tau_block=tau_block)
+
+
+def test_cell_multiplies_the_transfer_by_its_factor():
+    frequency = np.array([1e3, 1e5, 3e5, 1e6, 1e7, 1e8])
+    omega = 2j * math.pi * frequency
+    g, c = 1 / TAU_PZ, 1 / (TAU_PZ * BLOCK_RATIO)
+    ratio = cell_shaper().transfer(frequency) / cell_shaper(0.0, 0.0).transfer(frequency)
+    assert ratio == pytest.approx((omega + c + g) / (omega + c), rel=1e-9)
+    assert abs(ratio[0]) == pytest.approx(1 + BLOCK_RATIO, rel=1e-3)
+    assert abs(ratio[-1]) == pytest.approx(1, abs=1e-3)
+
+
+@pytest.mark.parametrize("tau_pz, tau_block", [(0.0, 4e-6), (4e-7, 0.0)])
+def test_a_zero_time_constant_means_no_cell(tau_pz, tau_block):
+    frequency = np.geomspace(1e3, 1e9, 13)
+    assert cell_shaper(tau_pz, tau_block).transfer(frequency) == pytest.approx(
+        cell_shaper(0.0, 0.0).transfer(frequency), rel=1e-12)
+
+
+def shaper_at(shaper, s):
+    system = shaper.system()
+    return np.polyval(system.num, s) / np.polyval(system.den, s)
+
+
+def test_matched_cell_leaves_one_exponential_of_rate_c():
+    """The preamplifier's A exp(-a t) through (s + c + g)/(s + c) with c + g = a is
+    A/(s + c), so long after the fast poles the output is A H(-c) exp(-c t), where H is
+    the shaper without the cell."""
+    amplitude = -0.015  # V
+    time = np.arange(0.0, 3e-6, 0.1e-9)
+    out = cell_shaper().linear(time, amplitude * np.exp(-time / RESET))
+    c = 1 / (TAU_PZ * BLOCK_RATIO)
+    assert c == pytest.approx(1 / RESET / (1 + BLOCK_RATIO), rel=1e-12)  # a Cc/(Cc + Cb)
+    expected = amplitude * shaper_at(cell_shaper(0.0, 0.0), -c) * np.exp(-c * time)
+    late = time > 400e-9
+    assert out[late] == pytest.approx(expected[late], rel=2e-3)
+
+
+def test_matched_cell_shrinks_the_tail_after_a_pulse():
+    """After a strip pulse the tail without the cell is the residue at -a and with it the
+    residue at -c, each through the preamplifier's rise and the shaper. Their ratio
+    starts near Cc/(Cc + Cb)."""
+    swing = np.linspace(-1.0, 1.0, 201)
+    resistance = RESET / FEEDBACK
+    amplifier = Preamplifier(1 / FEEDBACK, 1 / FEEDBACK, 4e-9, 0.0, 0.0, 10e-12, 2e-12,
+                             swing, -swing / resistance)
+    tails = []
+    for shaper in (cell_shaper(0.0, 0.0), cell_shaper()):
+        time, out, current = Channel(amplifier, shaper, quiet(), 1.0).pulse(24000, stop=1.5e-6)
+        tails.append(out - 1.0)
+    a, c = 1 / RESET, 1 / (TAU_PZ * BLOCK_RATIO)
+    rise = np.poly1d([4e-9, 1])
+
+    def residue(rate):
+        charge = np.trapezoid(current * np.exp(rate * time), time)
+        return -charge / FEEDBACK * shaper_at(cell_shaper(0.0, 0.0), -rate) / rise(-rate)
+
+    late = (time > 400e-9) & (time < 1.5e-6)
+    assert tails[0][late] == pytest.approx(residue(a) * np.exp(-a * time[late]), rel=5e-3)
+    assert tails[1][late] == pytest.approx(residue(c) * np.exp(-c * time[late]), rel=5e-3)
+    start = 150e-9
+    ratio = residue(c) * math.exp(-c * start) / (residue(a) * math.exp(-a * start))
+    assert ratio == pytest.approx(1 / (1 + BLOCK_RATIO), rel=0.1)
+
+
 # NOISE
 
 def test_enc_of_white_series_noise_matches_cr_rc():
@@ -104,6 +200,14 @@ def test_garbled_block_result_fails(tmp_path):
     shutil.copy(CASES / "garbled_field.txt", tmp_path / "mfp_in.txt")
     with pytest.raises(MeasureError, match="mfp_in.txt"):
         fit.fit_preamp(tmp_path)
+
+
+def test_every_case_file_is_written_by_its_generator():
+    written = runpy.run_path(str(CASES / "make_cases.py"))["cases"]()
+    committed = {path.name for path in CASES.iterdir() if path.is_file()} - {"make_cases.py"}
+    assert committed == set(written)
+    for name, text in written.items():
+        assert (CASES / name).read_text() == text, name
 
 
 def test_failing_simulation_fails(tmp_path):

@@ -12,8 +12,7 @@ STRIP_BEGIN = 100e-9
 def write_table(path, columns):
     names = list(columns)
     rows = np.column_stack([columns[name] for name in names])
-    lines = [" ".join(names)] + [" ".join(f"{value:.12e}" for value in row) for row in rows]
-    path.write_text("\n".join(lines) + "\n")
+    np.savetxt(path, rows, fmt="%.12e", header=" ".join(names), comments="")
 
 
 def pulse_folder(folder, sign):
@@ -71,16 +70,20 @@ def test_run_folder_must_be_set(monkeypatch, capsys):
     assert "SIGNOFF_DIR" in capsys.readouterr().err
 
 
-def startup_folder(folder, pre_out_of_order):
+def flat(level):
+    return lambda order, time: np.full_like(time, level)
+
+
+def startup_folder(folder, pre_out_of_order, out_of_order=flat(1.0), gate_of_order=flat(1.29)):
     time = np.linspace(0, 300e-6, 3001)
     ramp = np.minimum(time / 1e-6, 1) * 1.8
     late = np.clip((time - 10e-6) / 1e-6, 0, 1) * 1.8
     supplies = {"together": (ramp, ramp), "vddi_first": (late, ramp), "vdd_first": (ramp, late)}
     for order, (vdd, vddi) in supplies.items():
         write_table(folder / f"startup_{order}.txt", {
-            "time": time, "v(vdd)": vdd, "v(vddi)": vddi, "v(out)": np.full_like(time, 1.0),
+            "time": time, "v(vdd)": vdd, "v(vddi)": vddi, "v(out)": out_of_order(order, time),
             "v(in)": np.full_like(time, 0.83), "v(xchannel.pre_out)": pre_out_of_order(order, time),
-            "v(xchannel.xshaper.gb)": np.full_like(time, 1.29)})
+            "v(xchannel.xshaper.gb)": gate_of_order(order, time)})
     (folder / "final.txt").write_text("vdd = 1.8\nvddi = 1.8\npre_out = 0.83\nout = 1.0\n"
                                       "in = 0.83\nmfs_gate = 1.29\n")
 
@@ -101,6 +104,43 @@ def test_startup_reports_the_latest_order(tmp_path, monkeypatch, capsys):
     assert values["settle_vdd_first_us"] == pytest.approx(30.0, abs=0.2)
     assert values["settle_us"] == pytest.approx(40.0, abs=0.2)
     assert values["preamp_settle_us"] == pytest.approx(40.0, abs=0.2)
+
+
+def leaving(level, ends):
+    """A node that sits 0.1 V off its level until ends[order] and then holds it."""
+    return lambda order, time: level + np.where(time < ends[order], 0.1, 0.0)
+
+
+# Each node's settling time, from both supplies at 90% (0.9 us, or 10.9 us with one supply
+# late), in each power-up order
+STARTUP_CASES = {
+    "OUT last": {"pre_out": (20, 35, 30), "out": (25, 60, 45), "mfs_gate": (5, 12, 8)},
+    "Mfs gate last": {"pre_out": (30, 15, 22), "out": (10, 18, 26), "mfs_gate": (70, 40, 55)},
+}
+
+
+@pytest.mark.parametrize("case", list(STARTUP_CASES))
+def test_startup_reports_each_node_and_the_later_of_the_two_outputs(tmp_path, monkeypatch, capsys,
+                                                                    case):
+    settle = STARTUP_CASES[case]
+    start = {"together": 0.9e-6, "vddi_first": 10.9e-6, "vdd_first": 10.9e-6}
+
+    def ends(node):
+        return {order: start[order] + us * 1e-6 for order, us in zip(start, settle[node])}
+
+    startup_folder(tmp_path, leaving(0.83, ends("pre_out")), leaving(1.0, ends("out")),
+                   leaving(1.29, ends("mfs_gate")))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["startup"]) == 0
+    values = figures(capsys.readouterr().out)
+    latest = {node: max(times) for node, times in settle.items()}
+    for index, order in enumerate(start):
+        expected = max(settle["pre_out"][index], settle["out"][index])
+        assert values[f"settle_{order}_us"] == pytest.approx(expected, abs=0.2)
+    assert values["settle_us"] == pytest.approx(max(latest["pre_out"], latest["out"]), abs=0.2)
+    assert values["preamp_settle_us"] == pytest.approx(latest["pre_out"], abs=0.2)
+    assert values["out_settle_us"] == pytest.approx(latest["out"], abs=0.2)
+    assert values["mfs_gate_settle_us"] == pytest.approx(latest["mfs_gate"], abs=0.2)
 
 
 def test_startup_fails_when_preamplifier_is_railed(tmp_path, monkeypatch, capsys):
@@ -136,7 +176,10 @@ def test_power_counts_each_supply_once(tmp_path, monkeypatch, capsys):
 WRITE_PERIOD = 25e-9
 WRITE_EDGE = 0.3e-9
 WRITE_WIDTH = 11.4e-9
-OPENINGS = {"cell": 10e-9, "cell_second": 22.5e-9}
+WRITE_FIRST = 10e-9
+WRITE_PHASES = (0.0, 3.125e-9, 6.25e-9, 9.375e-9)
+CELLS = {"cell": 0.0, "cell_second": WRITE_PERIOD / 2}
+REFERENCE_PEAK = 117.5e-9
 
 
 def strip_and_reference(time, sign):
@@ -162,42 +205,84 @@ def clocked_cell(time, reference, first, written, opened):
 
 
 def write_folder(folder, sign, written, opened):
-    # The reference peaks at 117.5 ns. The first cell opens at 85 ns (baseline) and
-    # 110 ns (nearest the peak), the second at 97.5 ns and 122.5 ns; a wrong choice
-    # lands on 135 or 147.5 ns, where both cells are written 10% low.
-    time = np.linspace(0, 250e-9, 5001)
+    """written and opened give, by (phase index, cell), the gain of the opening nearest the
+    reference's peak at 117.5 ns and the change that opening makes. The openings on either
+    side of it are written 10% low, so a wrong choice shows. Every opening falls on a sample
+    of the 25 ps grid, because the cell steps to its pedestal there."""
+    time = np.linspace(0, 250e-9, 10001)
     strip, reference = strip_and_reference(time, sign)
-    cells = {}
-    for name, first in OPENINGS.items():
-        near_peak = 4
-        wrong = {near_peak + 1: 0.9}
-        cells[f"v({name})"] = clocked_cell(time, reference, first,
-                                           {near_peak: written[name], **wrong}, {near_peak: opened[name]})
-    write_table(folder / "write_clocked.txt", {"time": time, **cells, "i(vstrip)": strip})
+    lines = []
+    for index, phase in enumerate(WRITE_PHASES):
+        cells = {}
+        for name, offset in CELLS.items():
+            first = WRITE_FIRST + phase + offset
+            near = int(np.argmin(np.abs(first + WRITE_PERIOD * np.arange(10) - REFERENCE_PEAK)))
+            gains = {near - 1: 0.9, near + 1: 0.9, near: written.get((index, name), 1.0)}
+            cells[f"v({name})"] = clocked_cell(time, reference, first, gains,
+                                               {near: opened.get((index, name), 1.0)})
+        write_table(folder / f"write_clocked_{index}.txt",
+                    {"time": time, **cells, "v(out)": reference, "i(vstrip)": strip})
+        lines += [f"phase_{index} = {phase!r}", f"first_{index} = {WRITE_FIRST + phase!r}"]
+    (folder / "write_phases.txt").write_text("\n".join(lines) + "\n")
     write_table(folder / "write_held.txt", {"time": time, "v(cell)": reference, "v(out)": reference,
                                             "i(vstrip)": strip})
     (folder / "charge.txt").write_text(f"electrons = {sign * ELECTRONS:.10e}\n")
-    (folder / "write_setup.txt").write_text(
-        f"write_period = {WRITE_PERIOD}\nwrite_edge = {WRITE_EDGE}\n"
-        f"opening_first = {OPENINGS['cell']}\nopening_second = {OPENINGS['cell_second']}\n")
+    (folder / "write_setup.txt").write_text(f"write_period = {WRITE_PERIOD}\nwrite_edge = {WRITE_EDGE}\n")
+
+
+# The worst written amplitude is +1.9% at 6.25 ns in one case and -1.9% at 3.125 ns in the
+# other, and the worst opening change is -4.5% in one and +4.5% in the other.
+WRITE_CASES = {
+    "late phase high": (
+        {(0, "cell"): 0.992, (0, "cell_second"): 1.004, (1, "cell"): 0.985,
+         (1, "cell_second"): 1.006, (2, "cell"): 1.019, (2, "cell_second"): 0.996,
+         (3, "cell"): 1.003, (3, "cell_second"): 0.990},
+        {(1, "cell"): 1.03, (2, "cell_second"): 0.955},
+        (-0.8, -1.5, 1.9, -1.0), 1.9, 6.25, -4.5),
+    "early phase low": (
+        {(0, "cell"): 1.004, (0, "cell_second"): 0.992, (1, "cell"): 0.981,
+         (1, "cell_second"): 1.006, (2, "cell"): 0.996, (2, "cell_second"): 1.015,
+         (3, "cell"): 0.990, (3, "cell_second"): 1.003},
+        {(0, "cell"): 1.045, (3, "cell_second"): 0.97},
+        (-0.8, -1.9, 1.5, -1.0), 1.9, 3.125, 4.5),
+}
 
 
 @pytest.mark.parametrize("sign", [1, -1])
-@pytest.mark.parametrize("written, opened", [
-    ({"cell": 0.985, "cell_second": 1.008}, {"cell": 1.03, "cell_second": 0.955}),
-    ({"cell": 1.008, "cell_second": 0.985}, {"cell": 0.955, "cell_second": 1.03}),
-])
-def test_write_takes_the_worse_cell(tmp_path, monkeypatch, capsys, sign, written, opened):
+@pytest.mark.parametrize("case", list(WRITE_CASES))
+def test_write_takes_the_worst_phase_and_cell(tmp_path, monkeypatch, capsys, sign, case):
+    written, opened, per_phase, worst, phase, change = WRITE_CASES[case]
     write_folder(tmp_path, sign, written, opened)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["write"]) == 0
     values = figures(capsys.readouterr().out)
-    assert values["write_error_pct"] == pytest.approx(1.5, abs=1e-3)
-    assert values["opening_change_pct"] == pytest.approx(-4.5, abs=1e-3)
+    for index, error in enumerate(per_phase):
+        assert values[f"phase_{index}_ns"] == pytest.approx(WRITE_PHASES[index] * 1e9, abs=1e-9)
+        assert values[f"phase_{index}_error_pct"] == pytest.approx(error, abs=1e-3)
+    assert values["write_error_pct"] == pytest.approx(worst, abs=1e-3)
+    assert values["write_error_phase_ns"] == pytest.approx(phase, abs=1e-9)
+    assert values["opening_change_pct"] == pytest.approx(change, abs=1e-3)
+
+
+def test_write_of_fewer_than_four_phases_fails(tmp_path, monkeypatch, capsys):
+    write_folder(tmp_path, 1, {}, {})
+    lines = (tmp_path / "write_phases.txt").read_text().splitlines()
+    (tmp_path / "write_phases.txt").write_text("\n".join(lines[:6]) + "\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["write"]) == 1
+    assert "3 clock phases, four or more needed" in capsys.readouterr().err
+
+
+def test_write_without_a_phase_run_fails(tmp_path, monkeypatch, capsys):
+    write_folder(tmp_path, 1, {}, {})
+    (tmp_path / "write_clocked_2.txt").unlink()
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["write"]) == 1
+    assert "write_clocked_2.txt" in capsys.readouterr().err
 
 
 def test_write_without_held_run_fails(tmp_path, monkeypatch, capsys):
-    write_folder(tmp_path, 1, {"cell": 1, "cell_second": 1}, {"cell": 1, "cell_second": 1})
+    write_folder(tmp_path, 1, {}, {})
     (tmp_path / "write_held.txt").unlink()
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["write"]) == 1
@@ -205,7 +290,7 @@ def test_write_without_held_run_fails(tmp_path, monkeypatch, capsys):
 
 
 def test_write_with_garbled_setup_fails(tmp_path, monkeypatch, capsys):
-    write_folder(tmp_path, 1, {"cell": 1, "cell_second": 1}, {"cell": 1, "cell_second": 1})
+    write_folder(tmp_path, 1, {}, {})
     (tmp_path / "write_setup.txt").write_text("write_period = 25n\nwrite_edge = 3e-10\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["write"]) == 1
@@ -213,8 +298,8 @@ def test_write_with_garbled_setup_fails(tmp_path, monkeypatch, capsys):
 
 
 def test_write_of_flat_held_cell_fails(tmp_path, monkeypatch, capsys):
-    write_folder(tmp_path, 1, {"cell": 1, "cell_second": 1}, {"cell": 1, "cell_second": 1})
-    time = np.linspace(0, 250e-9, 5001)
+    write_folder(tmp_path, 1, {}, {})
+    time = np.linspace(0, 250e-9, 10001)
     strip, _ = strip_and_reference(time, 1)
     write_table(tmp_path / "write_held.txt", {"time": time, "v(cell)": np.full_like(time, 1.0),
                                               "v(out)": np.full_like(time, 1.0), "i(vstrip)": strip})
@@ -225,11 +310,11 @@ def test_write_of_flat_held_cell_fails(tmp_path, monkeypatch, capsys):
 
 def test_write_of_clocked_held_run_fails(tmp_path, monkeypatch, capsys):
     # A held run whose switch still opened shows the 5 mV pedestal against OUT.
-    write_folder(tmp_path, 1, {"cell": 1, "cell_second": 1}, {"cell": 1, "cell_second": 1})
-    time = np.linspace(0, 250e-9, 5001)
+    write_folder(tmp_path, 1, {}, {})
+    time = np.linspace(0, 250e-9, 10001)
     strip, reference = strip_and_reference(time, 1)
     write_table(tmp_path / "write_held.txt", {
-        "time": time, "v(cell)": clocked_cell(time, reference, OPENINGS["cell"], {}, {}),
+        "time": time, "v(cell)": clocked_cell(time, reference, WRITE_FIRST, {}, {}),
         "v(out)": reference, "i(vstrip)": strip})
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["write"]) == 1
@@ -545,11 +630,10 @@ FOLDERS = {
     "linearity": linearity_folder,
     "loop": loop_folder,
     "preamp_loop": loop_folder,
-    "startup": lambda folder: startup_folder(folder, lambda order, time: np.full_like(time, 0.83)),
+    "startup": lambda folder: startup_folder(folder, flat(0.83)),
     "power": power_folder,
     "calib": calib_folder,
-    "write": lambda folder: write_folder(folder, 1, {"cell": 1, "cell_second": 1},
-                                         {"cell": 1, "cell_second": 1}),
+    "write": lambda folder: write_folder(folder, 1, {}, {}),
     "supply": lambda folder: supply_folder(folder, (1e-3, -3e-3), (30e-3, -10e-3)),
 }
 
@@ -573,7 +657,8 @@ SCALARS = [
     ("calib", "calib_setup.txt", "t_fall"),
     ("calib", "calib_setup.txt", "window"),
     ("write", "charge.txt", "electrons"),
-    ("write", "write_setup.txt", "opening_second"),
+    ("write", "write_setup.txt", "write_edge"),
+    ("write", "write_phases.txt", "first_2"),
     ("supply", "charge.txt", "electrons"),
     ("supply", "supply_setup.txt", "vss_step_at"),
 ]
@@ -636,7 +721,8 @@ VECTORS = [
     ("power", "power.txt", "i(vsupply_i)"),
     ("calib", "calib.txt", "v(out)"),
     ("write", "write_held.txt", "v(out)"),
-    ("write", "write_clocked.txt", "v(cell_second)"),
+    ("write", "write_clocked_1.txt", "v(cell_second)"),
+    ("write", "write_clocked_3.txt", "v(cell)"),
     ("supply", "supply.txt", "i(vstrip)"),
 ]
 

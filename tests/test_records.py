@@ -1,8 +1,10 @@
+import json
+
 import numpy as np
 import pytest
 
 from khasp import records
-from khasp.model import Channel, Noise, Preamplifier, Shaper
+from khasp.model import Channel, ModelError, Noise, Preamplifier, Shaper
 
 
 def channel(current_limit):
@@ -34,3 +36,18 @@ def test_pileup_leaves_the_range_only_past_mfp_current():
     assert out_of_range
     _, _, out_of_range = records.pileup_run(channel(200e-9), 0.3, -1, 20e-9, seed=1)
     assert not out_of_range
+
+
+def test_model_parameters_read_back_with_the_pole_zero_cell(tmp_path):
+    model = channel(200e-9)
+    model.shaper.tau_pz, model.shaper.tau_block = 0.38e-6, 3.8e-6
+    folder = tmp_path / "spec" / "model" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "parameters.json").write_text(json.dumps(model.parameters()))
+    assert records.channel_at(tmp_path, "tt").shaper == model.shaper
+
+    parameters = model.parameters()
+    del parameters["shaper"]["gain"]
+    (folder / "parameters.json").write_text(json.dumps(parameters))
+    with pytest.raises(ModelError, match="gain"):
+        records.channel_at(tmp_path, "tt")

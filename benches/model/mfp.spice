@@ -11,11 +11,12 @@ XBIAS IREF TRIM3 TRIM2 TRIM1 TRIM0 IPRE ISHA IBUF IFP IFS IPZ VREF_SH VDDI VDD V
 CW_PRE_OUT PRE_OUT VSS 30f
 
 * OTHER BIAS OUTPUTS
-* The shaper and buffer are left out, because Cc blocks DC. Their bias sinks are
-* kept in saturation.
+* The pole-zero cell, shaper and buffer are left out, because Cb and Cc block DC. Their
+* bias sinks are kept in saturation.
 RISHA VDD ISHA 10k
 RIBUF VDD IBUF 10k
 RIFS VDD IFS 100k
+RIPZ VDD IPZ 100k
 
 * FORCED CURRENT
 CDET IN 0 {cdet}

@@ -1,5 +1,5 @@
 KHASP model: preamplifier with its bias, loaded by the shaper
-.param cdet=10p electrons=24000
+.param cdet=10p electrons=0
 .param code=8
 .param ramp=1u start=1
 .include header.spice
@@ -11,8 +11,9 @@ XBIAS IREF TRIM3 TRIM2 TRIM1 TRIM0 IPRE ISHA IBUF IFP IFS IPZ VREF_SH VDDI VDD V
 
 * NEXT STAGE
 * The preamplifier's closed-loop output impedance is a few kOhm and the shaper's summing
-* node is far from a stiff ground, so the preamplifier is loaded by the shaper itself,
-* which the buffer loads in turn. Only PRE_OUT is read from this run.
+* node is far from a stiff ground, so the preamplifier is loaded by the pole-zero cell and
+* the shaper themselves, which the buffer loads in turn. Only PRE_OUT is read from this run.
+XPZC PRE_OUT SUM IPZ VREF_SH VDD VSS khasp_pzc
 XSHAPER PRE_OUT SUM SUM SHA_OUT ISHA IFS VREF_SH VDD VSS khasp_shaper
 XBUFFER SHA_OUT OUT IBUF VDD VSS khasp_buffer
 CW_PRE_OUT PRE_OUT VSS 30f
@@ -32,12 +33,18 @@ op
 let pre_out_v = v(pre_out)
 let in_v = v(in)
 print pre_out_v in_v > preamp_op.txt
-tran 0.1n 600n
-wrdata preamp_pulse.txt v(pre_out) i(vstrip)
-alterparam electrons = -24000
-reset
-tran 0.1n 600n
-wrdata preamp_pulse_negative.txt v(pre_out) i(vstrip)
+
+* pulses on both sides of the 24,000 e that the model is compared on
+setplot const
+let index = 0
+foreach charge -48000 -12000 12000 48000
+  alterparam electrons = $charge
+  reset
+  tran 0.1n 400n 0 0.5n
+  wrdata preamp_pulse_{$&index}.txt v(pre_out) i(vstrip)
+  echo "pulse_{$&index} = $charge" >> preamp_pulses.txt
+  let index = index + 1
+end
 
 * input-referred current noise at two detector capacitances
 foreach capacitance 0 20p
