@@ -57,7 +57,10 @@ end
 
 * HELD
 * The first switch is held closed and the second open, which is the load of every other bench.
+* The second cell's source still breaks the time step at its edges, so the first phase is
+* restored to keep the reference's time steps the same whatever the last phase was.
 alterparam write_clock = 0
+alterparam write_first = $&base_first
 reset
 tran 0.1n 180n
 wrdata write_held.txt v(cell) v(out) i(vstrip)
