@@ -138,14 +138,16 @@ def distort(linear, polarity_gains):
 
 def write_shaper(folder, polarity_gains):
     write_scalars(folder / "shaper_op.txt", {"sha_out_v": SHA_OUT, "out_v": OUT})
+    # as in the deck, only the two smallest steps run long enough to show the cell's tail
     time = np.arange(0, 0.8e-6 + STEP / 2, STEP)
     unit = ramp(time, 100e-9, 5e-9)
     sha, out = shaper_linear(time, unit)
     for index, amplitude in enumerate(AMPLITUDES):
+        kept = time <= (0.8e-6 if abs(amplitude) < 0.01 else 0.4e-6)
         write_table(folder / f"shaper_step_{index}.txt", {
-            "time": time, "v(sha_out)": SHA_OUT + amplitude * sha,
-            "v(out)": OUT + distort(amplitude * out, polarity_gains),
-            "v(pre_out)": PRE_OUT + amplitude * unit})
+            "time": time[kept], "v(sha_out)": SHA_OUT + amplitude * sha[kept],
+            "v(out)": OUT + distort(amplitude * out[kept], polarity_gains),
+            "v(pre_out)": PRE_OUT + amplitude * unit[kept]})
     (folder / "shaper_steps.txt").write_text(
         "".join(f"step_{index} = {amplitude}\n" for index, amplitude in enumerate(AMPLITUDES)))
     white, flicker, summing = SHAPER_NOISE

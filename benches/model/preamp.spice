@@ -1,4 +1,4 @@
-KHASP model: preamplifier with its bias, loaded by the shaper
+KHASP model: preamplifier with its bias, loaded by the pole-zero cell and the shaper
 .param cdet=10p electrons=0
 .param code=8
 .param ramp=1u start=1
