@@ -211,7 +211,7 @@ def pole_zero_guess(time, pre, sha, gain_tau_d):
         raise FitError("the shaper's tail after a held step changes sign, which no cell gives")
     slope, intercept = np.polyfit(time[late] - start, np.log(-tail), 1)
     if not slope < 0:
-        raise FitError(f"the shaper's tail after a held step grows ({-1 / slope * 1e6:.3g} us)")
+        raise FitError("the shaper's tail after a held step grows instead of decaying")
     return gain_tau_d / math.exp(intercept) * 1e6, -1 / slope * 1e6
 
 

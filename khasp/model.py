@@ -46,9 +46,9 @@ def transient(numerator, denominator, time, values):
     # is enough to spoil a fit's finite differences.
     order = len(a)
     pencil = np.block([[a, b], [c, d]])
-    identity = np.zeros_like(pencil)
-    identity[:order, :order] = np.eye(order)
-    zeros = linalg.eigvals(pencil, identity)
+    descriptor = np.zeros_like(pencil)
+    descriptor[:order, :order] = np.eye(order)
+    zeros = linalg.eigvals(pencil, descriptor)
     zeros = zeros[np.abs(zeros) < 1e6]
     poles = linalg.eigvals(a)
     point = 2.0
@@ -184,7 +184,7 @@ class Shaper:
     tau_block: float = 0.0  # s, Rpz Cb
 
     def pole_zero(self):
-        """The cell's factor (s + c + g)/(s + c), as numerator and denominator in s tau_block."""
+        """The cell's factor (s + c + g)/(s + c), both polynomials in s multiplied by tau_block."""
         if self.tau_pz <= 0 or self.tau_block <= 0:
             return [1.0], [1.0]
         return [self.tau_block, 1 + self.tau_block / self.tau_pz], [self.tau_block, 1.0]
