@@ -240,13 +240,13 @@ foreach dummy {dummy_t0 dummy_b0 dummy_t19 dummy_b19} {
 
 # INPUT DEVICE
 # XM1 as fingers 1 to 100 of one 102-finger row; fingers 0 and 101 are dummies on VDDI.
-# Even strips are drains on F, odd strips and both ends are sources on VDDI.
+# Even strips are drains on D, odd strips and both ends are sources on VDDI.
 
 lassign [place pfet_01v8 xm1 18.79 76.0 w 10 l 0.35 nf 102 guard 1] in_x in_y
 set ::dev(xm1) [list $in_x $in_y 10 0.35 102 1]
 for {set k 0} {$k <= 102} {incr k} {
     if {$k % 2 == 0 && $k > 0 && $k < 102} {
-        via1 [strip xm1 $k] $in_y 0.26 1.0
+        via1 [strip xm1 $k] [expr {$in_y + 1.5}] 0.26 0.6
     } else {
         via1 [strip xm1 $k] [expr {$in_y + 3.0}] 0.26 1.0
         via1 [strip xm1 $k] [expr {$in_y - 3.0}] 0.26 1.0
@@ -256,6 +256,8 @@ set left [expr {[strip xm1 0] - 0.4}]
 set right [expr {[strip xm1 102] + 0.4}]
 hwire m2 [expr {$in_y + 3.0}] $left $right 1.2
 hwire m2 [expr {$in_y - 3.0}] $left $right 1.2
+set d_x 84.0
+hwire m2 [expr {$in_y + 1.5}] [expr {[strip xm1 2] - 0.3}] [expr {$d_x + 0.3}] 0.8
 gatebar xm1 1 1 100
 gatebar xm1 -1 1 100
 foreach {k j} {0 0 102 101} {
@@ -266,19 +268,54 @@ foreach {k j} {0 0 102 101} {
         rect m1 [expr {$x - 0.115 * ($k == 0 ? 1 : -1)}] $y0 [expr {[gate xm1 $j] + 0.155 * ($k == 0 ? 1 : -1)}] $y1
     }
 }
+# The well reaches 2 um past the gate bars, so IN faces VDDI and not the substrate.
+rect nwell 18.5 [expr {$in_y - 8.0}] 85.5 [expr {$in_y + 8.5}]
 foreach {ring x} [list 18.79 [strip xm1 0] [expr {$in_x * 2 - 18.79}] [strip xm1 102]] {
     rect m1 [expr {min($ring - 0.145, $x - 0.115)}] [expr {$in_y - 2.0}] [expr {max($ring + 0.145, $x + 0.115)}] [expr {$in_y + 2.0}]
     mcon $ring $in_y 0.17 3.6
 }
 
 # FOLD NODE
-# F runs on one m2 bus through XM1 to the cascode, with four m3 drops to the sink rows.
+# F runs on one m2 bus below XM1, with four m3 drops to the sink rows, and reaches the
+# cascode on a short bus right of XM1. Nothing of F runs over the input device.
 set fold_right 97.5
-hwire m2 $in_y $left $fold_right 1.2
+set fold_y 74.5
+hwire m2 $fold_y 27.7 97.3 0.8
+hwire m2 $in_y 87.0 $fold_right 1.2
 foreach x {28 36 68 76} {
-    vwire m3 $x [expr {$row_b + 2.0}] [expr {$in_y + 0.5}] 0.6
-    foreach y [list [expr {$row_b + 2.5}] [expr {$row_t + 2.5}] $in_y] { via2 $x $y 0.28 0.5 }
+    vwire m3 $x [expr {$row_b + 2.0}] [expr {$fold_y + 0.4}] 0.6
+    foreach y [list [expr {$row_b + 2.5}] [expr {$row_t + 2.5}] $fold_y] { via2 $x $y 0.28 0.5 }
 }
+
+# INPUT CASCODE
+# XM6 in its own VDDI well right of the sink rows: sources on D, drains on F, gates on A.
+set cas_y 63.0
+mos pfet_01v8_lvt xm6 92.2 $cas_y 10 0.35 10
+for {set k 0} {$k <= 10} {incr k} {
+    if {$k % 2 == 0} { via1 [strip xm6 $k] [expr {$cas_y + 2.5}] 0.26 0.8 } else { via1 [strip xm6 $k] [expr {$cas_y - 2.5}] 0.26 0.8 }
+}
+hwire m2 [expr {$cas_y + 2.5}] [expr {$d_x - 0.3}] [expr {[strip xm6 10] + 0.3}] 0.8
+hwire m2 [expr {$cas_y - 2.5}] [expr {[strip xm6 1] - 0.3}] 97.3 0.8
+via2 $d_x [expr {$cas_y + 2.5}] 0.28 0.5
+via2 $d_x [expr {$in_y + 1.5}] 0.28 0.5
+vwire m3 $d_x [expr {$cas_y + 2.3}] [expr {$in_y + 1.7}] 0.6
+via2 97.0 [expr {$cas_y - 2.5}] 0.28 0.5
+via2 97.0 $fold_y 0.28 0.5
+via2 97.0 $in_y 0.28 0.5
+vwire m3 97.0 [expr {$cas_y - 2.7}] [expr {$in_y + 0.2}] 0.6
+gatebar xm6 1 0 9
+set y [gatebar xm6 -1 0 9 0.5]
+via1 92.2 $y 0.5 0.26
+set a_drop 98.2
+hwire m2 $y 92.0 [expr {$a_drop + 0.2}] 0.5
+via2 $a_drop $y
+vwire m3 $a_drop [expr {$y - 0.2}] [expr {$track(A) + 0.25}]
+via2 $a_drop $track(A)
+box values [grid 87.6] [grid 56.2] [grid 96.8] [grid 69.7]
+sky130::nwell_draw
+rect m1 86.0 [expr {$cas_y - 1.0}] 87.7 [expr {$cas_y + 1.0}]
+mcon 87.6 $cas_y 0.17 1.6
+via12 86.2 $cas_y
 
 # PMOS MIRROR FAMILY
 # One row about XMPC, with XMPB and XMPN mirrored about it and XM4 at both ends.
@@ -462,7 +499,7 @@ vwire m3 19.0 3.85 40.55 0.6
 via2 19.0 $track(VSS)
 set vss_x 107.5
 hwire m2 $track(VSS) 0.5 $vss_x 0.5
-vwire m3 $vss_x 3.85 86.7 0.6
+vwire m3 $vss_x 3.85 48.3 0.6
 via2 $vss_x $track(VSS)
 
 # SINK FILTER CAPACITORS
@@ -498,6 +535,8 @@ vwire m3 99.4 [expr {$y - 0.2}] 86.2
 # Cf (XCF1..4) and the output load (XCL1..3) in the middle row of a 9 by 3 array of the
 # same unit, with dummies all round. Cf tops reach FB on their own m5 straps to the
 # north, load tops reach OUT on m5 to the south, and Cf bottoms drop to the OUT line.
+# The dummies and the load bottoms are on VDDI, so the FB straps cross VDDI plates and
+# no VSS plate couples into FB or OUT.
 
 proc mim {name c r} {
     set cx [expr {113.0 + 8.1 * $c}]
@@ -514,7 +553,7 @@ set east 8.0
 set fb_y 96.5
 set load_y 73.5
 set out_line 84.0
-set vss_line 86.4
+set vddi_line 86.4
 for {set c 0} {$c < 9} {incr c} {
     for {set r 0} {$r < 3} {incr r} {
         if {$r == 1 && $c > 0 && $c < 8} { continue }
@@ -525,10 +564,15 @@ for {set c 0} {$c < 9} {incr c} {
     }
 }
 hwire m2 $out_line [expr {$out_x - 0.3}] 171.0 0.8
-hwire m2 $vss_line $vss_x 178.5 0.4
-via2 $vss_x $vss_line
-via2 115.4 $vss_line
-via2 180.2 $vss_line
+hwire m2 $vddi_line 109.0 [expr {$east + 178.0}] 0.4
+via2 [expr {$east + 177.8}] $vddi_line
+# VDDI strips under the gaps between the rows, for the fringe of the Cf tops
+foreach y {82.3 88.9} {
+    hwire m2 $y 109.0 [expr {$east + 178.0}] 0.6
+    via2 [expr {$east + 177.8}] $y
+}
+via2 115.4 $vddi_line
+via2 180.2 $vddi_line
 
 # Top plate strap on m5 from a unit to the bus at y
 proc strap {cx cy y} {
@@ -538,7 +582,7 @@ proc strap {cx cy y} {
 
 # XCL1
 lassign [mim xcl1 1 1] cx cy
-via2 [expr {$cx + 2.4}] $vss_line
+via2 [expr {$cx + 2.4}] $vddi_line
 strap $cx $cy $load_y
 
 # XCF1
@@ -553,7 +597,7 @@ strap $cx $cy $fb_y                ;# top plate to FB
 
 # XCL2
 lassign [mim xcl2 4 1] cx cy
-via2 [expr {$cx + 2.4}] $vss_line
+via2 [expr {$cx + 2.4}] $vddi_line
 strap $cx $cy $load_y
 
 # XCF3
@@ -568,7 +612,7 @@ strap $cx $cy $fb_y                ;# top plate to FB
 
 # XCL3
 lassign [mim xcl3 7 1] cx cy
-via2 [expr {$cx + 2.4}] $vss_line
+via2 [expr {$cx + 2.4}] $vddi_line
 strap $cx $cy $load_y
 
 # Load tops back down to the OUT line, west of the array
@@ -599,6 +643,10 @@ rect m1 [expr {$east + 181.0}] [expr {$mf_y - 0.3}] [expr {$east + 182.1}] [expr
 stack [expr {$east + 181.0}] $mf_y
 via4 [expr {$east + 181.0}] $mf_y
 hwire m5 $fb_y [expr {113.0 + 8.1 * 2 - 1.53}] [expr {$east + 181.8}] 1.6
+# VDDI shield on m4 under the FB bus, where it would otherwise face the substrate
+rect m4 127.0 [expr {$fb_y - 2.6}] [expr {$east + 183.5}] [expr {$fb_y + 3.0}]
+rect m4 [expr {$east + 178.5}] 90.5 [expr {$east + 183.5}] [expr {$fb_y + 3.0}]
+via3 [expr {$east + 177.8}] $fb_y
 vwire m5 [expr {$east + 181.0}] $mf_y $fb_y 1.6
 rect m1 [expr {$drain - 0.115}] [expr {$mf_y - 0.15}] [expr {$east + 204.7}] [expr {$mf_y + 0.15}]
 via12 [expr {$east + 204.5}] $mf_y
@@ -663,14 +711,29 @@ rect m1 161.8 108.8 162.2 110.0
 box values [grid 147.0] [grid 101.5] [grid 172.0] [grid 115.5]
 sky130::nwell_draw
 
+# A filter, gate on A, in a second VDDI well that shares the top edge of the first
+mos pfet_01v8_lvt xca 165.0 123.5 6 14 2
+box values [grid 147.0] [grid 115.5] [grid 182.5] [grid 132.0]
+sky130::nwell_draw
+rect m1 146.9 [expr {123.5 - 1.0}] 182.6 [expr {123.5 + 1.0}]
+mcon 147.0 123.5 0.17 1.6
+mcon 182.5 123.5 0.17 1.6
+gatebar xca 1 0 1
+set y [gatebar xca -1 0 1 0.3]
+set a_rise 176.0
+rect m1 [gate xca 1] [expr {$y - 0.2}] [expr {$a_rise + 0.2}] [expr {$y + 0.3}]
+via12 $a_rise $y
+vwire m3 $a_rise 103.8 [expr {$y + 0.2}]
+via2 $a_rise 104.0
+
 # VDDI NETWORK
 hwire m2 [expr {$in_y + 3.0}] $right 86.5 1.2
 via2 86.2 [expr {$in_y + 3.0}] 0.28 0.5
-vwire m3 86.2 [expr {$in_y + 2.6}] 93.6 0.6
+vwire m3 86.2 [expr {$cas_y - 0.2}] 93.6 0.6
 via2 86.2 93.4
 hwire m2 93.4 86.0 [expr {$east + 178.0}]
 via2 [expr {$east + 177.8}] 93.4
-vwire m3 [expr {$east + 177.8}] 84.8 131.0 0.6
+vwire m3 [expr {$east + 177.8}] 82.0 131.0 0.6
 foreach {x y} [list 172.0 110.0 [expr {$east + 179.27}] 85.0 [expr {$east + 179.27}] 120.0] {
     rect m1 [expr {$east + 177.6}] [expr {$y - 0.2}] [expr {$x + 0.1}] [expr {$y + 0.2}]
     mcon $x $y 0.17 0.6
@@ -678,23 +741,14 @@ foreach {x y} [list 172.0 110.0 [expr {$east + 179.27}] 85.0 [expr {$east + 179.
 }
 
 # GATE HOLD CAPACITOR
-mos nfet_01v8 xcg [expr {$east + 216.0}] 112.0 10 10
-box values [grid [expr {$east + 209.5}]] [grid 105.0] [grid [expr {$east + 222.5}]] [grid 119.0]
-sky130::subconn_guard_draw
-rect m1 [expr {$east + 209.4}] 110.0 [expr {[strip xcg 0] + 0.115}] 114.0
-rect m1 [expr {[strip xcg 1] - 0.115}] 110.0 [expr {$east + 222.6}] 114.0
-mcon [expr {$east + 209.5}] 112.0 0.17 3.0
-mcon [expr {$east + 222.5}] 112.0 0.17 3.0
-set y [gatebar xcg -1 0 0 0.5]
-via1 [expr {$east + 216.0}] $y 0.5 0.26
-hwire m2 $y [expr {$gfp_x - 0.2}] [expr {$east + 216.2}]
-via2 $gfp_x $y
-hwire m2 77.0 $vss_x [expr {$east + 213.2}]
-via2 $vss_x 77.0
-vwire m3 [expr {$east + 213.0}] 76.8 105.2
-via2 [expr {$east + 213.0}] 77.0
-mcon [expr {$east + 213.0}] 105.0 0.6 0.17
-via12 [expr {$east + 213.0}] 105.0
+# One MIM right of the replicas, top plate on GFP, bottom plate on VDDI.
+place cap_mim_m3_1 xcg [expr {$east + 209.5}] 84.0 w 13 l 30
+hwire m2 93.4 [expr {$east + 177.6}] [expr {$east + 223.7}]
+via2 [expr {$east + 223.5}] 93.4
+via4 [expr {$east + 214.0}] 100.0
+hwire m5 100.0 $gfp_x [expr {$east + 214.0}] 1.6
+via3 $gfp_x 100.0
+via4 $gfp_x 100.0
 
 # PORTS
 rect m1 21.0 [lindex [pad xm1 1] 0] 21.4 88.2

@@ -2,7 +2,11 @@
 
 * INPUT DEVICE
 * 100 fingers of 10 um, interdigitated; 550 uA, Cgg near Cdet/6 and short L for gm per area
-XM1 F IN VDDI VDDI sky130_fd_pr__pfet_01v8 W=1000 L=0.35 nf=100 ad=145 as=145 pd=1029 ps=1029
+XM1 D IN VDDI VDDI sky130_fd_pr__pfet_01v8 W=1000 L=0.35 nf=100 ad=145 as=145 pd=1029 ps=1029
+* The input cascode keeps F off the drain of XM1, so a VSS step puts no charge on IN
+* through the output conductance and Cgd of XM1. Its gate is the input DC copy A, so XM1
+* keeps Vsd = Vsg(XM1) - Vsg(XM6), 0.28 to 0.48 V over the corners.
+XM6 F A D VDDI sky130_fd_pr__pfet_01v8_lvt W=100 L=0.35 nf=10 ad=14.5 as=14.5 pd=105.8 ps=105.8
 
 * FOLD AND CASCODE
 * sink 670 uA as 33 units of the reference cell; the 210 Ohm degeneration cuts its
@@ -11,7 +15,9 @@ XM1 F IN VDDI VDDI sky130_fd_pr__pfet_01v8 W=1000 L=0.35 nf=100 ad=145 as=145 pd
 * preamplifier, where each finger and segment is a device of its own.
 XM2 F VBN S2 VSS sky130_fd_pr__nfet_01v8 W=396 L=2 nf=33 ad=57.42 as=57.42 pd=415.8 ps=415.8
 XRS2 S2 VSS VSS sky130_fd_pr__res_high_po W=1.41 L=28.5 m=33
-* 120 uA cascode branch, wide for the fold pole
+* 120 uA cascode branch, wide for the fold pole. VCN, its filter and the body stay on
+* VSS, so F follows VSS with the sink: the sink sits near its triode edge, and held
+* against VDDI it would turn a VSS step into an offset step at IN.
 XM3 OUT VCN F VSS sky130_fd_pr__nfet_01v8 W=60 L=0.3 nf=12 ad=8.7 as=8.7 pd=63.48 ps=63.48
 
 * CASCODED PMOS LOAD
@@ -21,9 +27,10 @@ XM5 OUT VCP P VDD sky130_fd_pr__pfet_01v8_lvt W=30 L=1 nf=6 ad=4.35 as=4.35 pd=3
 
 * OUTPUT LOAD
 * sets the loop crossover at 0 pF well below the fold pole, and with it tau_1 at 10 pF
-XCL1 OUT VSS sky130_fd_pr__cap_mim_m3_1 W=5 L=5
-XCL2 OUT VSS sky130_fd_pr__cap_mim_m3_1 W=5 L=5
-XCL3 OUT VSS sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+* returned to VDDI, so a VSS step does not kick OUT through Cc into the shaper
+XCL1 OUT VDDI sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+XCL2 OUT VDDI sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+XCL3 OUT VDDI sky130_fd_pr__cap_mim_m3_1 W=5 L=5
 
 * FEEDBACK
 * Cf, four unit cells
@@ -64,10 +71,14 @@ XMR16 GFP GFP A A sky130_fd_pr__nfet_01v8_lvt W=0.42 L=20 ad=0.1218 as=0.1218 pd
 XMR17 GFP GFP A A sky130_fd_pr__nfet_01v8_lvt W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMR18 GFP GFP A A sky130_fd_pr__nfet_01v8_lvt W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMR19 GFP GFP A A sky130_fd_pr__nfet_01v8_lvt W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* A is also the input cascode gate, and its sink's noise (XRSA, XRSB through NB) reached
+* IN through D, so A is filtered to VDDI here.
+XCA VDDI A VDDI VDDI sky130_fd_pr__pfet_01v8_lvt W=12 L=14 nf=2 ad=1.74 as=1.74 pd=12.7 ps=12.7
 XMPF IFP IFP VDDI VDDI sky130_fd_pr__pfet_01v8_lvt W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMPG GFP IFP VDDI VDDI sky130_fd_pr__pfet_01v8_lvt W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* holds GFP against the gate-channel charge of Mfp
-XCG VSS GFP VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* Holds GFP against the gate-channel charge of Mfp, 0.8 pF to VDDI. A MOS capacitor on
+* VSS carried a VSS step onto GFP and through the replicas' Cgs onto A.
+XCG GFP VDDI sky130_fd_pr__cap_mim_m3_1 W=13 L=30
 
 * LOCAL BIAS
 XMPB IPRE IPRE VDD VDD sky130_fd_pr__pfet_01v8_lvt W=18 L=1 nf=2 ad=2.61 as=2.61 pd=18.58 ps=18.58
