@@ -7,6 +7,7 @@ KHASP loop: preamplifier and shaper loop gain by double injection at FB
 
 * CHANNEL WITH BOTH LOOPS OPEN AT FB
 XPREAMP IN FB_PRE_PIN PRE_OUT IPRE IFP VDDI VDD VSS khasp_preamp
+XPZC PRE_OUT SUM IPZ VREF_SH VDD VSS khasp_pzc
 XSHAPER PRE_OUT SUM FB_SHA_PIN SHA_OUT ISHA IFS VREF_SH VDD VSS khasp_shaper
 XBUFFER SHA_OUT OUT IBUF VDD VSS khasp_buffer
 XBIAS IREF TRIM3 TRIM2 TRIM1 TRIM0 IPRE ISHA IBUF IFP IFS IPZ VREF_SH VDDI VDD VSS khasp_bias

@@ -385,6 +385,49 @@ def spill_pct(time, out, polarity, t_peak, magnitude, base):
     return float((np.interp(t_spill, time, out) - base) / (polarity * magnitude) * 100)
 
 
+def strip_starts(time, i_strip):
+    """Start of every strip pulse, where |i_strip| rises through 1 % of its largest magnitude."""
+    time, i_strip = _waveform(time, i_strip, "strip current")
+    magnitude = np.abs(i_strip)
+    threshold = 0.01 * magnitude.max()
+    if threshold == 0:
+        raise MeasureError("strip current: current is zero throughout")
+
+    above = magnitude > threshold
+    starts = [float(time[0])] if above[0] else []
+    for index in np.nonzero(above[1:] & ~above[:-1])[0] + 1:
+        before, after = magnitude[index - 1], magnitude[index]
+        fraction = (threshold - before) / (after - before)
+        starts.append(float(time[index - 1] + fraction * (time[index] - time[index - 1])))
+    return starts
+
+
+def strip_charge(time, i_strip):
+    """Charge of the strip current over the whole record, in coulombs with its sign."""
+    time, i_strip = _waveform(time, i_strip, "strip current")
+    return _trapezoid(time, i_strip)
+
+
+def opposite_excursion(time, out, polarity, t_from, base):
+    """Largest excursion of OUT from base against the given polarity, after t_from.
+
+    Returns (time in s, magnitude in V); the magnitude is zero when OUT never crosses
+    the baseline. An excursion still growing at the end of the record raises.
+    """
+    time, out = _waveform(time, out, "tail")
+    polarity = _polarity(polarity, "tail")
+    _finite("tail", t_from=t_from, base=base)
+    x, y = _window(time, out, t_from, time[-1], "tail")
+    against = -polarity * (y - base)
+    index = int(np.argmax(against))
+    if against[index] <= 0:
+        return float(x[index]), 0.0
+    if index == len(x) - 1:
+        raise MeasureError(f"tail: the excursion against the pulse still grows at the end of the "
+                           f"record ({x[-1] * 1e9:g} ns)")
+    return float(x[index]), float(against[index])
+
+
 def pulse_figures(time, out, i_strip, polarity, electrons):
     """Figures of one charge pulse on OUT.
 

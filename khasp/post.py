@@ -292,6 +292,80 @@ def supply(folder):
         show(f"{supply_name}_step_e", abs(excursion) / volts_per_electron)
 
 
+TAIL_DELAYS_NS = (200, 500)  # after the start of the hit's strip current
+CHARGE_TOLERANCE = 0.01       # of a record's strip charge against the deck's setup
+START_TOLERANCE = 0.5e-9      # s, of the second hit against the deck's spacing
+COARSE_TOLERANCE = 0.05       # of the long record's peak against the fine one
+ELEMENTARY_CHARGE = 1.602177e-19
+
+
+def tail_record(path, electrons, pulses):
+    """Time, OUT and strip starts of one tail record, checked against its charge and pulse count."""
+    table = read_table(path)
+    time = real_column(table, "time")
+    current = real_column(table, "i(vstrip)")
+    charge = measure.strip_charge(time, current) / ELEMENTARY_CHARGE
+    if not abs(charge - electrons) <= CHARGE_TOLERANCE * abs(electrons):
+        raise MeasureError(f"{path}: strip charge is {charge:.6g} e where the setup gives "
+                           f"{electrons:.6g} e")
+    starts = measure.strip_starts(time, current)
+    if len(starts) != pulses:
+        raise MeasureError(f"{path}: {len(starts)} strip pulses where {pulses} are expected")
+    return time, real_column(table, "v(out)"), starts
+
+
+def tail_of_sign(folder, name, polarity, setup):
+    """Print the figures of one sign and return its tail in percent of the peak."""
+    hit, second, spacing = setup["hit_charge"], setup["second_charge"], setup["spacing"]
+
+    # Hit and second hit
+    # The hit's own peak is read here, on the fine step, and the second's from the first baseline.
+    path = folder / f"tail_{name}_pair.txt"
+    time, out, (t_first, t_second) = tail_record(path, polarity * (hit + second), 2)
+    if abs(t_second - t_first - spacing) > START_TOLERANCE:
+        raise MeasureError(f"{path}: the second hit starts {(t_second - t_first) * 1e9:g} ns after "
+                           f"the first, against a spacing of {spacing * 1e9:g} ns")
+    base = measure.baseline(time, out, t_first)
+    before = time < t_second
+    _, peak = measure.peak(time[before], out[before], polarity, t_first, base)
+    _, behind = measure.peak(time, out, polarity, t_second, base)
+
+    # Second hit alone
+    time, out, (t_alone,) = tail_record(folder / f"tail_{name}_alone.txt", polarity * second, 1)
+    _, alone = measure.peak(time, out, polarity, t_alone, measure.baseline(time, out, t_alone))
+    volts_per_electron = alone / second
+
+    # Hit alone, on the long record
+    path = folder / f"tail_{name}_hit.txt"
+    time, out, (t_hit,) = tail_record(path, polarity * hit, 1)
+    base = measure.baseline(time, out, t_hit)
+    t_peak, coarse = measure.peak(time, out, polarity, t_hit, base)
+    if abs(coarse / peak - 1) > COARSE_TOLERANCE:
+        raise MeasureError(f"{path}: peak of {coarse * 1e3:.4g} mV against {peak * 1e3:.4g} mV for "
+                           "the same hit on the fine step")
+    _, against = measure.opposite_excursion(time, out, polarity, t_peak, base)
+    shifts = measure.sample(time, out, t_hit + np.array(TAIL_DELAYS_NS) * 1e-9) - base
+
+    show(f"{name}_peak_mv", peak * 1e3)
+    show(f"{name}_tail_pct", against / peak * 100)
+    for delay, shift in zip(TAIL_DELAYS_NS, shifts):
+        show(f"{name}_{delay}ns_mv", shift * 1e3)
+        show(f"{name}_{delay}ns_e", shift / volts_per_electron)
+    show(f"{name}_pileup_pct", (behind / alone - 1) * 100)
+    return against / peak * 100
+
+
+def tail(folder):
+    names = ("hit_charge", "second_charge", "spacing")
+    setup = read_setup(folder / "tail_setup.txt", names)
+    for name in names:
+        if not setup[name] > 0:
+            raise MeasureError(f"{setup.path}: {name} = {setup[name]!r} is not positive")
+    worst = max(tail_of_sign(folder, name, polarity, setup)
+                for name, polarity in (("positive", 1), ("negative", -1)))
+    show("tail_pct", worst)
+
+
 BENCHES = {
     "pulse": pulse,
     "linearity": linearity,
@@ -304,6 +378,7 @@ BENCHES = {
     "calib": calib,
     "write": write,
     "supply": supply,
+    "tail": tail,
 }
 
 

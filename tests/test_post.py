@@ -621,6 +621,175 @@ def test_linearity_of_a_straight_line(tmp_path, monkeypatch, capsys):
     assert values["shaper_high_v"] == pytest.approx(0.9 + 4 * 0.120, abs=1e-4)
 
 
+# TAIL BENCH
+# Each 96,000 e hit is a 60 mV-per-24,000 e CR-RC^2 lobe (50 mV for negative charge)
+# followed by a tail of the other sign: zero until 150 ns after the strip starts, -h
+# from 180 to 260 ns, and back to zero in a straight line at 1,160 ns. The 24,000 e hit
+# 200 ns behind peaks 17.5 ns after its start, on the flat part, so it stands h lower.
+# At 500 ns the tail is 660/900 of h.
+
+TAIL_HIT_AT = 100e-9
+TAIL_SPACING = 200e-9
+TAIL_GAIN = {1: 2.5e-6, -1: 50e-3 / 24000}  # V per electron at OUT
+
+
+def strip_of(time, start, electrons):
+    rise = np.clip((time - start) / 1e-9, 0, 1)
+    fall = np.clip((start + 9e-9 - time) / 1e-9, 0, 1)
+    return electrons * 1.602177e-19 / 8e-9 * np.minimum(rise, fall)
+
+
+def lobe_of(time, start, height):
+    x = np.clip((time - (start + 4.5e-9)) / 6.5e-9, 0, None)
+    return height * x**2 * np.exp(-x) / (4 * math.exp(-2))
+
+
+def tail_of(time, start, height):
+    after = (time - start) * 1e9
+    shape = np.interp(after, [150, 180, 260, 1160], [0, 1, 1, 0], left=0, right=0)
+    return -height * shape
+
+
+def tail_folder(folder, heights, ends=None, setup=None):
+    """heights: other-sign tail in V for each sign; ends: record end of the hit alone."""
+    for sign, name in ((1, "positive"), (-1, "negative")):
+        gain = TAIL_GAIN[sign]
+        hit, second = sign * 96000, sign * 24000
+        end = (ends or {}).get(sign, 4.1e-6)
+
+        # The long record is on a 2 ns grid, coarser than the others.
+        time = np.concatenate((np.arange(0, min(end, 300e-9), 0.1e-9), np.arange(300e-9, end + 1e-12, 2e-9)))
+        out = 1.0 + lobe_of(time, TAIL_HIT_AT, gain * hit) + sign * tail_of(time, TAIL_HIT_AT, heights[sign])
+        write_table(folder / f"tail_{name}_hit.txt", {
+            "time": time, "v(out)": out, "i(vstrip)": strip_of(time, TAIL_HIT_AT, hit)})
+
+        time = np.linspace(0, 400e-9, 4001)
+        second_at = TAIL_HIT_AT + TAIL_SPACING
+        out = (1.0 + lobe_of(time, TAIL_HIT_AT, gain * hit) + sign * tail_of(time, TAIL_HIT_AT, heights[sign])
+               + lobe_of(time, second_at, gain * second))
+        write_table(folder / f"tail_{name}_pair.txt", {
+            "time": time, "v(out)": out,
+            "i(vstrip)": strip_of(time, TAIL_HIT_AT, hit) + strip_of(time, second_at, second)})
+
+        time = np.linspace(0, 200e-9, 2001)
+        write_table(folder / f"tail_{name}_alone.txt", {
+            "time": time, "v(out)": 1.0 + lobe_of(time, TAIL_HIT_AT, gain * second),
+            "i(vstrip)": strip_of(time, TAIL_HIT_AT, second)})
+    (folder / "tail_setup.txt").write_text(
+        setup or f"hit_charge = 96000\nsecond_charge = 24000\nhit_at = {TAIL_HIT_AT}\n"
+                 f"spacing = {TAIL_SPACING}\n")
+
+
+@pytest.mark.parametrize("heights, worst", [
+    ({1: 2.4e-3, -1: 1.0e-3}, "positive"),
+    ({1: 1.2e-3, -1: 3.0e-3}, "negative"),
+])
+def test_tail_of_both_signs(tmp_path, monkeypatch, capsys, heights, worst):
+    # Peaks of 240 mV (positive) and 200 mV (negative)
+    tail_folder(tmp_path, heights)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["tail"]) == 0
+    values = figures(capsys.readouterr().out)
+    peaks = {1: 240e-3, -1: 200e-3}
+    for sign, name in ((1, "positive"), (-1, "negative")):
+        height = heights[sign]
+        assert values[f"{name}_peak_mv"] == pytest.approx(peaks[sign] * 1e3, rel=1e-4)
+        assert values[f"{name}_tail_pct"] == pytest.approx(height / peaks[sign] * 100, rel=1e-3)
+        # OUT moves against the hit, and as input charge it is of the other sign
+        assert values[f"{name}_200ns_mv"] == pytest.approx(-sign * height * 1e3, rel=1e-6)
+        assert values[f"{name}_200ns_e"] == pytest.approx(-sign * height / TAIL_GAIN[sign], rel=1e-3)
+        assert values[f"{name}_500ns_mv"] == pytest.approx(-sign * height * 660 / 900 * 1e3, rel=1e-3)
+        assert values[f"{name}_500ns_e"] == pytest.approx(
+            -sign * height * 660 / 900 / TAIL_GAIN[sign], rel=1e-3)
+        assert values[f"{name}_pileup_pct"] == pytest.approx(-height / (peaks[sign] / 4) * 100, rel=1e-3)
+    assert values["tail_pct"] == pytest.approx(values[f"{worst}_tail_pct"], rel=1e-9)
+    assert values["tail_pct"] == pytest.approx(max(heights[1] / 0.24, heights[-1] / 0.2) * 100, rel=1e-3)
+
+
+def test_tail_without_other_sign_reads_zero(tmp_path, monkeypatch, capsys):
+    # The negative hit leaves a tail of its own sign, which is not counted.
+    tail_folder(tmp_path, {1: 1.2e-3, -1: -2.0e-3})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["tail"]) == 0
+    values = figures(capsys.readouterr().out)
+    assert values["negative_tail_pct"] == 0
+    assert values["negative_200ns_mv"] == pytest.approx(-2.0, rel=1e-6)
+    assert values["tail_pct"] == pytest.approx(0.5, rel=1e-3)
+
+
+def test_tail_still_growing_fails(tmp_path, monkeypatch, capsys):
+    # The negative record ends 170 ns after its hit, while the tail is still rising.
+    tail_folder(tmp_path, {1: 1.2e-3, -1: 1.0e-3}, ends={-1: TAIL_HIT_AT + 170e-9})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["tail"]) == 1
+    assert "still grows at the end" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("file", ["tail_positive_hit.txt", "tail_negative_pair.txt",
+                                  "tail_negative_alone.txt", "tail_setup.txt"])
+def test_tail_without_a_file_fails(tmp_path, monkeypatch, capsys, file):
+    tail_folder(tmp_path, {1: 1.2e-3, -1: 1.0e-3})
+    (tmp_path / file).unlink()
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["tail"]) == 1
+    assert file in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("setup, message", [
+    ("hit_charge = 96000\nsecond_charge = 24000\n", "no value for spacing"),
+    ("hit_charge = 96000\nsecond_charge = 0\nspacing = 2e-7\n", "second_charge = 0.0 is not positive"),
+    ("hit_charge = 96000\nsecond_charge = 24000\nspacing = 200n\n", "not a number"),
+    ("hit_charge = 24000\nsecond_charge = 24000\nspacing = 2e-7\n", "strip charge"),
+    ("hit_charge = 96000\nsecond_charge = 24000\nspacing = 1.5e-7\n", "against a spacing"),
+])
+def test_tail_with_bad_setup_fails(tmp_path, monkeypatch, capsys, setup, message):
+    tail_folder(tmp_path, {1: 1.2e-3, -1: 1.0e-3}, setup=setup)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["tail"]) == 1
+    error = capsys.readouterr().err
+    assert "tail_" in error and message in error
+
+
+def test_tail_of_a_swapped_record_fails(tmp_path, monkeypatch, capsys):
+    # The second hit alone written where the hit alone belongs
+    tail_folder(tmp_path, {1: 1.2e-3, -1: 1.0e-3})
+    (tmp_path / "tail_positive_hit.txt").write_text((tmp_path / "tail_positive_alone.txt").read_text())
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["tail"]) == 1
+    assert "tail_positive_hit.txt: strip charge is 24000" in capsys.readouterr().err
+
+
+def test_tail_of_another_hit_fails(tmp_path, monkeypatch, capsys):
+    # The long record's hit peaks 10% higher than the same hit in the pair record.
+    tail_folder(tmp_path, {1: 1.2e-3, -1: 1.0e-3})
+    path = tmp_path / "tail_negative_hit.txt"
+    rewrite_columns(path, lambda names, rows: (names, [
+        [row[0], f"{1.0 + 1.1 * (float(row[1]) - 1.0):.12e}", row[2]] for row in rows]))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["tail"]) == 1
+    assert "tail_negative_hit.txt: peak of 220 mV against 200 mV" in capsys.readouterr().err
+
+
+def test_strip_starts_and_charge():
+    time = np.linspace(0, 400e-9, 4001)
+    current = strip_of(time, 100e-9, -96000) + strip_of(time, 300e-9, -24000)
+    starts = post.measure.strip_starts(time, current)
+    assert starts == pytest.approx([100.01e-9, 300.04e-9], abs=1e-14)
+    assert post.measure.strip_charge(time, current) == pytest.approx(-120000 * 1.602177e-19, rel=1e-9)
+
+
+@pytest.mark.parametrize("polarity", [1, -1])
+def test_opposite_excursion_takes_the_other_sign(polarity):
+    # A same-sign bump of 5 mV at 200 ns and other-sign bumps of 2 and 3 mV at 300 and 400 ns
+    time = np.linspace(0, 1e-6, 10001)
+    out = 0.9 + polarity * (bump(time, 200e-9, 5e-3) - bump(time, 300e-9, 2e-3) - bump(time, 400e-9, 3e-3))
+    t_found, magnitude = post.measure.opposite_excursion(time, out, polarity, 100e-9, 0.9)
+    assert t_found == pytest.approx(400e-9, abs=1e-12)
+    assert magnitude == pytest.approx(3e-3, rel=1e-9)
+    _, magnitude = post.measure.opposite_excursion(time, out, polarity, 450e-9, 0.9)
+    assert magnitude == 0
+
+
 # MISSING, REPEATED AND GARBLED NAMES
 # Each bench's files, written whole; one file is then spoilt.
 
@@ -635,6 +804,7 @@ FOLDERS = {
     "calib": calib_folder,
     "write": lambda folder: write_folder(folder, 1, {}, {}),
     "supply": lambda folder: supply_folder(folder, (1e-3, -3e-3), (30e-3, -10e-3)),
+    "tail": lambda folder: tail_folder(folder, {1: 1.2e-3, -1: 1.0e-3}),
 }
 
 
@@ -661,6 +831,8 @@ SCALARS = [
     ("write", "write_phases.txt", "first_2"),
     ("supply", "charge.txt", "electrons"),
     ("supply", "supply_setup.txt", "vss_step_at"),
+    ("tail", "tail_setup.txt", "hit_charge"),
+    ("tail", "tail_setup.txt", "spacing"),
 ]
 
 
@@ -724,6 +896,9 @@ VECTORS = [
     ("write", "write_clocked_1.txt", "v(cell_second)"),
     ("write", "write_clocked_3.txt", "v(cell)"),
     ("supply", "supply.txt", "i(vstrip)"),
+    ("tail", "tail_negative_hit.txt", "v(out)"),
+    ("tail", "tail_positive_pair.txt", "i(vstrip)"),
+    ("tail", "tail_positive_alone.txt", "v(out)"),
 ]
 
 
