@@ -711,7 +711,7 @@ rect m1 161.8 108.8 162.2 110.0
 box values [grid 147.0] [grid 101.5] [grid 172.0] [grid 115.5]
 sky130::nwell_draw
 
-# A filter, gate on A, in a second VDDI well that shares the top edge of the first
+# XCA on A, in a second VDDI well sharing the top edge of the first
 mos pfet_01v8_lvt xca 165.0 123.5 6 14 2
 box values [grid 147.0] [grid 115.5] [grid 182.5] [grid 132.0]
 sky130::nwell_draw
