@@ -81,11 +81,11 @@ XMPOUT5 vbn_trim vbp VDD VDD sky130_fd_pr__pfet_01v8_lvt W=3 L=8 ad=0.87 as=0.87
 XMPOUT6 vbn_trim vbp VDD VDD sky130_fd_pr__pfet_01v8_lvt W=3 L=8 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * TRIM REFERENCE
-* Twelve units at 2.4 uA set the trim unit at 0.2 uA, 1.5 times the 1/9 of 1.2 uA used
-* before the pole-zero cell, which lengthened the peaking time by 1.4 ns at tt. The
+* Thirteen units at 2.4 uA set the trim unit at 0.185 uA, 1.38 times the 1/9 of 1.2 uA
+* used before the pole-zero cell, which lengthened the peaking time by about 1 ns. The
 * shorter tau_d takes that back with about equal margins at ss_hot and ff_cold.
-XMTREFC vbn_trim IREF tref_mid VSS sky130_fd_pr__nfet_01v8 W=2.03 L=1.5 ad=0.59 as=0.59 pd=4.64 ps=4.64 $ cascode, 12 units
-XMTREF1 tref_mid vbn_trim VSS VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ trim unit, 0.2 uA
+XMTREFC vbn_trim IREF tref_mid VSS sky130_fd_pr__nfet_01v8 W=2.2 L=1.5 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ cascode, 13 units
+XMTREF1 tref_mid vbn_trim VSS VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ trim unit, 0.185 uA
 XMTREF2 tref_mid vbn_trim VSS VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
 XMTREF3 tref_mid vbn_trim VSS VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
 XMTREF4 tref_mid vbn_trim VSS VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
@@ -97,8 +97,9 @@ XMTREF9 tref_mid vbn_trim VSS VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as
 XMTREF10 tref_mid vbn_trim VSS VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
 XMTREF11 tref_mid vbn_trim VSS VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
 XMTREF12 tref_mid vbn_trim VSS VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMTREF13 tref_mid vbn_trim VSS VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
 
-* IFS BASE 1.6 UA
+* IFS BASE 1.48 UA
 XMBASEC IFS IREF base_mid VSS sky130_fd_pr__nfet_01v8 W=1.35 L=1.5 ad=0.39 as=0.39 pd=3.28 ps=3.28
 XMBASE1 base_mid vbn_trim VSS VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
 XMBASE2 base_mid vbn_trim VSS VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
@@ -109,7 +110,7 @@ XMBASE6 base_mid vbn_trim VSS VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as
 XMBASE7 base_mid vbn_trim VSS VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
 XMBASE8 base_mid vbn_trim VSS VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
 
-* IFS TRIM3 1.6 UA
+* IFS TRIM3 1.48 UA
 * The switch is placed above the cascode to keep its drop away from the
 * mirror drain. An open branch collapses to VSS and draws no current.
 XMBIT3S IFS TRIM3 bit3_top VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -123,7 +124,7 @@ XMBIT3_6 bit3_mid vbn_trim VSS VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 a
 XMBIT3_7 bit3_mid vbn_trim VSS VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
 XMBIT3_8 bit3_mid vbn_trim VSS VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
 
-* IFS TRIM2 0.8 UA
+* IFS TRIM2 0.74 UA
 XMBIT2S IFS TRIM2 bit2_top VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMBIT2C bit2_top IREF bit2_mid VSS sky130_fd_pr__nfet_01v8 W=1.35 L=3 ad=0.39 as=0.39 pd=3.28 ps=3.28 $ cascode L doubles as the current halves
 XMBIT2_1 bit2_mid vbn_trim VSS VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
@@ -131,13 +132,13 @@ XMBIT2_2 bit2_mid vbn_trim VSS VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 a
 XMBIT2_3 bit2_mid vbn_trim VSS VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
 XMBIT2_4 bit2_mid vbn_trim VSS VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
 
-* IFS TRIM1 0.4 UA
+* IFS TRIM1 0.37 UA
 XMBIT1S IFS TRIM1 bit1_top VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMBIT1C bit1_top IREF bit1_mid VSS sky130_fd_pr__nfet_01v8 W=1.35 L=6 ad=0.39 as=0.39 pd=3.28 ps=3.28
 XMBIT1_1 bit1_mid vbn_trim VSS VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
 XMBIT1_2 bit1_mid vbn_trim VSS VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
 
-* IFS TRIM0 0.2 UA
+* IFS TRIM0 0.18 UA
 XMBIT0S IFS TRIM0 bit0_top VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMBIT0C bit0_top IREF bit0_mid VSS sky130_fd_pr__nfet_01v8 W=1.35 L=12 ad=0.39 as=0.39 pd=3.28 ps=3.28
 XMBIT0_1 bit0_mid vbn_trim VSS VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
