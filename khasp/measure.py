@@ -289,18 +289,7 @@ RESOLUTION = 1e-8  # of the largest |OUT|
 
 def strip_start(time, i_strip):
     """First time at which |i_strip| exceeds 1 % of its largest magnitude."""
-    time, i_strip = _waveform(time, i_strip, "strip current")
-    magnitude = np.abs(i_strip)
-    threshold = 0.01 * magnitude.max()
-    if threshold == 0:
-        raise MeasureError("strip current: current is zero throughout")
-
-    index = int(np.argmax(magnitude > threshold))
-    if index == 0:
-        return float(time[0])
-    before, after = magnitude[index - 1], magnitude[index]
-    fraction = (threshold - before) / (after - before)
-    return float(time[index - 1] + fraction * (time[index] - time[index - 1]))
+    return strip_starts(time, i_strip)[0]
 
 
 def half_charge_time(time, i_strip):
