@@ -65,8 +65,10 @@ trim: layout
 model-runs: layout
 	signoff sim signoff/khasp.toml model --samples 0 -j $(JOBS) --out build/records/model
 
+# The enc rows hold 10 pF, so at 20 and 30 pF signoff sim reports them missed and exits 1.
+# Its exit is not taken here; the record script fails on any run or figure it cannot read.
 enc: model-runs
-	signoff sim signoff/khasp.toml noise --corner tt --samples 0 --at cdet=0,10p,20p,30p \
+	-signoff sim signoff/khasp.toml noise --corner tt --samples 0 --at cdet=0,10p,20p,30p \
 	  -j $(JOBS) --out build/records/noise
 	$(PYTHON) -m khasp.records enc --model build/records/model --bench build/records/noise
 
@@ -86,9 +88,12 @@ records: enc linearity-record pileup
 VALUES ?= build/signoff/khasp/spec/values.csv
 REPORT ?= build/signoff/khasp/report.json
 
+# The rows are judged by the whole run; these runs give waveforms and figures to plot.
+# A missed row (peaking_margin stands in the pending list) makes signoff sim exit 1, so
+# its exit is not taken, and the plot scripts fail on any run they cannot read.
 datasheet: trim
-	signoff sim signoff/khasp.toml pulse --corner tt,ss_hot,ff_cold --samples 0 -j $(JOBS) --out build/datasheet/pulse
-	signoff sim signoff/khasp.toml vddi_step --samples 0 -j $(JOBS) --out build/datasheet/vddi_step
+	-signoff sim signoff/khasp.toml pulse --corner tt,ss_hot,ff_cold --samples 0 -j $(JOBS) --out build/datasheet/pulse
+	-signoff sim signoff/khasp.toml vddi_step --samples 0 -j $(JOBS) --out build/datasheet/vddi_step
 	signoff run signoff/khasp_preamp.toml --only lvs
 	signoff run signoff/khasp_shaper.toml --only lvs
 	$(PYTHON) -m khasp.datasheet pulse build/datasheet/pulse/spec/pulse doc/datasheet_pulse.png

@@ -7,24 +7,28 @@ that peaks about 20 ns after half the charge has arrived, and stays linear over 
 minus 96,000 e in either polarity. OUT drives the write switch and 1 pF cell of the
 chip's analog pipeline. There is no logic.
 
-The channel has five blocks:
+The channel has six blocks:
 
 - The preamplifier is a folded-cascode charge-sensitive amplifier with an interdigitated
-  pfet_01v8 input device, four MIM units of feedback capacitance (Cf) and a
+  pfet_01v8 input device under a pfet_01v8_lvt cascode, four MIM units of feedback capacitance (Cf) and a
   gate-controlled MOS feedback resistor (Mfp).
+- The pole-zero cell puts a MOS resistor (Mpz) in series with a blocking MIM capacitor
+  (Cb) across Cc, so the preamplifier's decay is cancelled and no DC current reaches the
+  shaper's summing node.
 - The shaper is an active CR-RC stage, also folded cascode, with eight MIM units of
   coupling (Cc), one unit of feedback (Cf2) and a MOS feedback resistor (Mfs) whose gate
   is bootstrapped by half the output swing.
 - The buffer is a wide pfet_01v8_lvt source follower in its own n-well.
 - The bias block makes every current from IREF with cascoded mirrors, sets the Mfs
   replica current with the 4-bit trim, and makes VREF_SH = 0.34 VDD from a res_high_po
-  divider.
+  divider whose filter returns to VDDI.
 - The injector switches the bottom plate of one MIM unit (Cinj) between CAL_L and CAL_H.
 
-Mfp and Mfs take their gate voltages from replicas biased at the operating point of the
-amplifier they serve, so both resistances follow process and temperature. The
-preamplifier and the shaper, each with its mirrors, are drawn and extracted. The buffer,
-the bias block and the injector are transistor schematics with estimated wire loads.
+Mfp, Mpz and Mfs take their gate voltages from replicas biased at the operating point
+of the amplifier they serve, so the resistances follow process and temperature. The
+preamplifier and the shaper, each with its mirrors, are drawn and extracted. The
+pole-zero cell, the buffer, the bias block and the injector are transistor schematics
+with estimated wire loads.
 
 ::
 
@@ -35,12 +39,12 @@ the bias block and the injector are transistor schematics with estimated wire lo
                     +-------+------+
                             |             VDDI
                             |              |
-   strip, 10 pF ------------+-- IN --> preamp --> Cc --> shaper --> buffer --> OUT --> write switch, 1 pF
-                                      Cf || Mfp         Cf2 || Mfs  pfet SF
-                                           ^                 ^          ^
-                                           | IPRE IFP        | ISHA IFS | IBUF
-                                           |                 | VREF_SH  |
-   IREF, TRIM3..TRIM0 ---------------> bias: cascoded mirrors, trim, VREF_SH divider
+   strip, 10 pF ------------+-- IN --> preamp --> Cc || (Cb + Mpz) --> shaper --> buffer --> OUT --> write switch, 1 pF
+                                      Cf || Mfp         pzc             Cf2 || Mfs  pfet SF
+                                           ^             ^                   ^          ^
+                                           | IPRE IFP    | IPZ VREF_SH       | ISHA IFS | IBUF
+                                           |             |                   | VREF_SH  |
+   IREF, TRIM3..TRIM0 ---------------> bias: cascoded mirrors, trim, VREF_SH divider (filter to VDDI)
 
 
 Ports
@@ -58,7 +62,7 @@ Ports
      - supply
      - 1.8 V
      - Source and n-well of the input device, its DC replica, the Mfp replica mirror and
-       the deep n-wells under Mfp and its replicas. It needs pads of its own (see VDDI
+       the deep n-wells under Mfp and its replicas. It needs pads of its own (see Supply
        disturbance below).
    * - VDD
      - supply
@@ -67,7 +71,8 @@ Ports
    * - VSS
      - ground
      - 0 V
-     - Ground and the only substrate tie.
+     - Ground and the only substrate tie. A VSS disturbance reaches OUT too (see Supply
+       disturbance below).
    * - IREF
      - bias input
      - 20 uA into the pin
@@ -78,8 +83,8 @@ Ports
      - static inputs
      - VSS or VDD, set at the pins (1 kOhm in the benches)
      - Binary code of the Mfs replica current IFS, TRIM3 being the most significant bit.
-       IFS is (8 + code) trim units of 0.133 uA, a ninth of the 1.2 uA trim feed, so code 0
-       gives 1.07 uA, code 8 (1000, nominal) 2.13 uA and code 15 3.07 uA.
+       IFS is (8 + code) trim units of 0.185 uA, a thirteenth of the 2.4 uA trim feed, so
+       code 0 gives 1.48 uA, code 8 (1000, nominal) 2.96 uA and code 15 4.26 uA.
    * - TP
      - input
      - VSS or VDD, 1 ns edges (1 kOhm in the benches)
@@ -94,7 +99,7 @@ Ports
        about 53 fF), each level through 1 kOhm.
    * - IN
      - analog input
-     - DC from 0.52 V (ss_cold) to 1.14 V (ff_hot)
+     - DC from 0.51 V (ss_cold) to 1.13 V (ff_hot)
      - Strip input. Positive charge into IN gives a positive pulse on OUT. The benches
        inject an 8 ns current pulse with 1 ns edges in parallel with the detector
        capacitance, referenced to ground.
@@ -209,8 +214,9 @@ Pulse
    :alt: OUT for 24,000 e at tt, ss_hot and ff_cold
 
 The pulse for 24,000 e at 10 pF on the extracted core, at the two ends of the peaking
-time (ff_cold and ss_hot) and at tt. The slow undershoot after the pulse is the
-preamplifier's own decay through Mfp, passed by the shaper. The plot is made by ``make
+time (ff_cold and ss_hot) and at tt. The pole-zero cell cancels the preamplifier's
+decay, so what is left after the pulse is a slow tail under 1% of the peak, which the
+tail_pct row holds. The plot is made by ``make
 datasheet``, which runs ``signoff sim signoff/khasp.toml pulse --corner tt,ss_hot,ff_cold
 --samples 0 -j 2 --out build/datasheet/pulse`` and then ``python3 -m khasp.datasheet
 pulse``.
@@ -224,7 +230,7 @@ Trim
 
 A higher code raises IFS, which lowers the Mfs resistance and shortens the shaper's
 differentiation time. The pulse then peaks earlier and lower and returns to baseline
-sooner. The Mfs replica keeps at least 0.367 V from VDD at every code (ss_cold, code 15).
+sooner. The Mfs replica keeps at least 0.349 V from VDD at every code (ss_cold, code 15).
 The runs are ``make trim`` (``signoff sim signoff/khasp.toml pulse --corner tt,ss_cold
 --samples 0 --at code=0,8,15``) on the extracted core, plotted by ``python3 -m
 khasp.datasheet trim``.
@@ -234,9 +240,10 @@ Model
 -----
 
 A Python model of the channel (``khasp/model.py``) carries the preamplifier's charge
-gain, its rise and Mfp's large-signal current, the shaper's Cc/Cf2 with its CR (tau_d)
-and closed-loop pole pair, the follower's gain, a static nonlinearity with a gain for
-each polarity, and the noise densities at the preamplifier and shaper inputs. Its
+gain, its rise and Mfp's large-signal current, the pole-zero cell (Rpz Cc and Rpz Cb),
+the shaper's Cc/Cf2 with its CR (tau_d) and closed-loop pole pair, the follower's
+gain, a static nonlinearity with a gain for each polarity, and the noise densities at
+the preamplifier and shaper inputs. Its
 parameters are fitted at each corner to simulations of the blocks, the preamplifier
 and the shaper extracted, by the command bench ``model``, which also runs the whole
 channel for a 24,000 e pulse and prints the model's error. That error is the
@@ -252,39 +259,47 @@ these parameters, made by ``make records``.
      - Buffer gain
      - Cf, negative and positive swing
      - Mfp small-signal resistance
+     - Rpz Cc and Rpz Cb
    * - tt
-     - 19.8 ns
-     - 8.54
-     - 0.929
-     - 227.0 and 231.8 fF
-     - 1.64 MOhm
+     - 15.9 ns
+     - 8.83
+     - 0.930
+     - 224.6 and 229.9 fF
+     - 1.46 MOhm
+     - 353 and 5,695 ns
    * - ss_cold
-     - 20.8 ns
-     - 8.52
-     - 0.937
-     - 265.9 and 270.3 fF
-     - 1.41 MOhm
+     - 16.6 ns
+     - 8.90
+     - 0.938
+     - 261.2 and 265.7 fF
+     - 1.28 MOhm
+     - 355 and 5,054 ns
    * - ss_hot
-     - 29.0 ns
-     - 8.24
-     - 0.925
-     - 264.4 and 269.2 fF
-     - 2.00 MOhm
-   * - ff_cold
-     - 13.5 ns
-     - 8.82
-     - 0.935
-     - 194.5 and 200.1 fF
-     - 1.36 MOhm
-   * - ff_hot
-     - 18.8 ns
+     - 23.5 ns
      - 8.50
-     - 0.921
-     - 201.7 and 206.9 fF
-     - 1.90 MOhm
+     - 0.926
+     - 262.2 and 267.3 fF
+     - 1.81 MOhm
+     - 463 and 6,096 ns
+   * - ff_cold
+     - 11.4 ns
+     - 8.68
+     - 0.936
+     - 192.2 and 198.3 fF
+     - 1.18 MOhm
+     - 253 and 3,928 ns
+   * - ff_hot
+     - 16.0 ns
+     - 8.28
+     - 0.922
+     - 199.7 and 205.1 fF
+     - 1.66 MOhm
+     - 337 and 5,280 ns
 
 The parameters are printed by ``signoff sim signoff/khasp.toml model --samples 0``
-(``make model-runs``).
+(``make model-runs``). The model's error against the transistors is 0.16 to 0.86% over
+the corners, on a 24,000 e pulse that the fit never sees (the preamplifier is fitted
+on pulses of +/-12,000 and +/-48,000 e).
 
 
 Linearity
@@ -317,20 +332,20 @@ each corner, with the transistors' .noise figure at tt at 0, 10, 20 and 30 pF be
      - Intercept
      - Slope
    * - tt
-     - 432 e
-     - 62.3 e/pF
+     - 472 e
+     - 60.9 e/pF
    * - ss_cold
-     - 409 e
-     - 50.8 e/pF
+     - 435 e
+     - 50.2 e/pF
    * - ss_hot
-     - 487 e
-     - 66.7 e/pF
+     - 534 e
+     - 65.4 e/pF
    * - ff_cold
-     - 378 e
-     - 56.4 e/pF
+     - 415 e
+     - 55.9 e/pF
    * - ff_hot
-     - 468 e
-     - 75.3 e/pF
+     - 523 e
+     - 74.2 e/pF
 
 
 Pile-up
@@ -342,8 +357,8 @@ Pile-up
 The channel under 24,000 e hits on the 25 ns crossings of 40 MHz, each crossing hit with
 a fixed probability (``make pileup``, seed 1). The plot gives the mean error of the
 sampled peak and the output under a hit at tt. For a positive charge Mfp returns at
-least 400 nA within the preamplifier's range, but for a negative charge its current
-saturates below 50 nA at tt, so the preamplifier leaves its range for negative charge
+least 380 nA within the preamplifier's range, but for a negative charge its current
+saturates near 50 to 55 nA, so the preamplifier leaves its range for negative charge
 only:
 
 .. list-table::
@@ -352,23 +367,24 @@ only:
    * - Corner
      - Negative charge leaves the range at
      - Mean input current there
-   * - tt, ff_hot
-     - 30% occupancy (12 MHz of hits)
-     - 46 nA
-   * - ss_cold, ss_hot, ff_cold
+   * - tt, ff_cold
      - 50% occupancy (20 MHz of hits)
      - 77 nA
+   * - ss_cold, ss_hot, ff_hot
+     - 30% occupancy (12 MHz of hits)
+     - 46 nA
 
 At 20% occupancy (8 MHz, 31 nA) the preamplifier stays in range at every corner, and
 positive charge stays in range up to a hit on every crossing (154 nA). The pulses pile
-up long before that: the shaper does not cancel the preamplifier's decay, so the
-sampled peak falls by about 1% at 1% occupancy and by 8.5% at 10% (tt, positive
-charge). The pile-up limit of the channel is therefore set by the application's
-tolerance of that error rather than by the preamplifier's range.
+up long before that: the pole-zero cell cancels the preamplifier's decay, but the shaper
+is AC-coupled, so a steady rate moves the baseline under the hits, and the sampled peak
+falls by about 1% at 1% occupancy and by 4.8% at 10% (tt, positive charge). The
+pile-up limit of the channel is therefore set by the application's tolerance of that
+error rather than by the preamplifier's range.
 
 
-VDDI disturbance
-----------------
+Supply disturbance
+------------------
 
 The source of the pfet input device is the reference of IN, while the strip returns to
 ground through the detector. A step on VDDI therefore moves IN with it, and the detector
@@ -385,42 +401,47 @@ excursion into input charge with the gain of a 24,000 e strip pulse in the same 
      - Pulse gain (mV per 1,000 e)
      - Input charge (e per mV)
    * - tt
-     - 1.012
-     - -164.5
-     - 2.45
-     - 67,080
+     - 1.001
+     - -149.0
+     - 2.34
+     - 63,590
    * - ss_cold
-     - 1.011
-     - -152.6
-     - 2.24
-     - 68,190
+     - 1.001
+     - -139.4
+     - 2.17
+     - 64,320
    * - ss_hot
-     - 1.013
-     - -148.9
-     - 2.24
-     - 66,380
+     - 1.002
+     - -135.7
+     - 2.16
+     - 62,670
    * - ff_cold
-     - 1.012
-     - -181.1
-     - 2.68
-     - 67,560
+     - 1.001
+     - -163.7
+     - 2.54
+     - 64,340
    * - ff_hot
-     - 1.013
-     - -168.7
-     - 2.55
-     - 66,110
+     - 1.001
+     - -152.4
+     - 2.42
+     - 62,870
 
-A VDDI disturbance is therefore worth about 67,000 e per mV at 10 pF, so 1 uV rms of
-VDDI noise in the shaper's band adds about 67 e rms. A rising VDDI gives a negative
-pulse. The figure is about 7% above the 62,400 e that 1 mV across 10 pF holds. IN moves
-1.2% more than VDDI, and the rest of the difference was not traced. The figures come
-from ``signoff sim signoff/khasp.toml vddi_step --samples 0 -j 2 --out
-build/datasheet/vddi_step`` on the extracted core, which ``make datasheet`` runs.
+A VDDI disturbance is therefore worth about 64,000 e per mV at 10 pF, so 1 uV rms of
+VDDI noise in the shaper's band adds about 64 e rms. A rising VDDI gives a negative
+pulse. The figure is within 3% of the 62,400 e that 1 mV across 10 pF holds, and IN
+follows VDDI within 0.2%. The figures come from ``signoff sim signoff/khasp.toml
+vddi_step --samples 0 -j 2 --out build/datasheet/vddi_step`` on the extracted core, which
+``make datasheet`` runs.
 
-VDD reaches the input only through the finite rejection of the mirrors and cascodes,
-which the supply_rejection row holds. A VSS step is input charge too, like a VDDI step,
-and its figure is in the second results table. The design notes give its two paths in
-the section Drawn core and corners.
+VDD reaches OUT mostly through VREF_SH, which is 0.34 VDD, and otherwise through the
+finite rejection of the mirrors and cascodes. The supply_rejection row holds the
+largest OUT excursion after a 10 mV VDD step at 2,400 e. VSS is the other side of the
+input's reference. The input device is cascoded and the references of the input
+return to VDDI, so the preamplifier itself passes little of a VSS step, but VREF_SH
+still takes 0.66 of it from its divider, and the pipeline cell, the shaper and the
+buffer return to VSS. A 10 mV VSS step reads 3,097 to 3,513 e over the corners, above the
+2,400 e of the supply_rejection_vss row, which stands in the pending list. VSS must
+therefore be as quiet as VDDI, and the design notes give its paths (section VSS paths).
 
 
 Pipeline write
@@ -443,15 +464,15 @@ Area
    * - Block
      - Area
    * - khasp_preamp
-     - 30,620 um2
+     - 30,840 um2
    * - khasp_shaper
      - 5,199 um2
 
 The areas are those printed by ``signoff run signoff/khasp_preamp.toml --only lvs`` and
 ``signoff run signoff/khasp_shaper.toml --only lvs`` on the GDS of ``make layout``, which
-``make datasheet`` runs. The buffer, the bias block and the injector are not drawn, so
-their area is not reported. The pictures show metal, diffusion and poly of each layout,
-from ``make pictures``.
+``make datasheet`` runs. The pole-zero cell, the buffer, the bias block and the
+injector are not drawn, so their area is not reported. The pictures show metal,
+diffusion and poly of each layout, from ``make pictures``.
 
 .. image:: khasp_preamp.png
    :alt: Preamplifier layout

@@ -26,19 +26,24 @@ range and within 0.1 V of VDD, and either supply may come up first.
                  |    inject    |  one MIM unit, two transmission gates
                  +-------+------+
                          |
- strip, 10 pF -----------+-- IN --> preamp --> Cc --> SUM --> shaper --> buffer --> OUT --> write switch, 1 pF
-                                    Cf || Mfp                 Cf2 || Mfs   pfet SF
-                                    VDDI ^                        ^           ^
-                                       | IPRE IFP                 | ISHA IFS  | IBUF
- IREF, TRIM3..0 ---------------> bias: cascoded mirrors, trim, VREF_SH = 0.34 VDD
+ strip, 10 pF -----------+-- IN --> preamp --> Cc || (Cb + Mpz) --> SUM --> shaper --> buffer --> OUT --> write switch, 1 pF
+                                    Cf || Mfp         pzc                   Cf2 || Mfs   pfet SF
+                                    VDDI ^             ^                        ^           ^
+                                       | IPRE IFP      | IPZ                    | ISHA IFS  | IBUF
+ IREF, TRIM3..0 ---------------> bias: cascoded mirrors, trim, VREF_SH = 0.34 VDD (filter to VDDI)
 ```
+
+A third MOS resistor of the same kind, Mpz in the pole-zero cell, cancels the
+preamplifier's decay ahead of the shaper, so a hit leaves no tail of the other sign. It
+is in series with a blocking capacitor Cb, so no DC current reaches the shaper's summing
+node, and its gate comes from a replica at the Mfp replica's current density.
 
 ## Results
 
 Every row of the specification has its verdict below, from `signoff run
 signoff/khasp.toml` on the extracted core: the preamplifier and the shaper extracted
-from their layouts by signoff (capacitance only), and the buffer, the bias block and the
-injector as transistor schematics with estimated wire loads. Each bench runs at tt,
+from their layouts by signoff (capacitance only), and the pole-zero cell, the buffer,
+the bias block and the injector as transistor schematics with estimated wire loads. Each bench runs at tt,
 ss_cold, ss_hot, ff_cold and ff_hot unless the row names fewer corners, and the mismatch
 rows come from the 20-sample fixed-seed run at tt. The
 [datasheet](doc/datasheet.rst) gives the figure of every row at each corner and the
@@ -71,20 +76,26 @@ The project adds rows of its own from the design reviews, judged in the same run
 | replica_headroom_fs | VDD less the Mfs replica gate at least 0.15 V | met |
 | preamp_settle | preamplifier output settled within 100 us | met |
 | mfs_gate_settle | Mfs gate settled within 100 us | met |
-| write_error | 40 MHz write within 2% of the held switch | met |
+| write_error | 40 MHz write within 2% of the held switch, worst of four clock phases | met |
+| peaking_margin | peaking time within 15.75 to 24.25 ns | missed, pending |
 | supply_rejection | 10 mV VDD step at most 2,400 e | met |
+| supply_rejection_vss | 10 mV VSS step at most 2,400 e | missed, pending |
+| tail_pct | tail of the other sign after a 96,000 e hit at most 1% of its peak | met |
 
 Each start-up figure is the latest of three power-up orders (together, and each supply
-10 us ahead of the other). The supply bench also prints the 10 mV VSS step, and the
-write bench the change that the switch's own opening makes. No row holds either, and the
-design notes give both figures and their causes.
+10 us ahead of the other). The write bench also prints the change that the switch's own
+opening makes, which no row holds, and the tail bench prints the baseline 200 and 500 ns
+after a 96,000 e hit and the peak of a 24,000 e hit 200 ns behind it.
 
-The peaking time is the tightest row. It is met at every corner, but its margin at
-ff_cold and ss_hot is short of the 0.75 ns wanted at both ends. The design notes keep
-the figures and three attempts, and the item stands in
-[signoff/pending](signoff/pending) as out of reach. The design review is kept in
-[doc/design_review.rst](doc/design_review.rst) and the failures met on the way in
-[doc/design_notes.rst](doc/design_notes.rst).
+Two project rows are missed and stand in [signoff/pending](signoff/pending), each with
+three attempts in the design notes. The VSS step reads 3,097 to 3,513 e over the corners:
+VREF_SH is 0.34 VDD from a divider between VDD and VSS, so its DC moves by 0.66 of the
+step, and the pipeline cell, the shaper and the buffer return to VSS too. The peaking
+time is met at every corner, but its margin at ff_cold is short of the 0.75 ns wanted.
+The pending list also names what is not built yet: the binary path, the baseline under a
+steady rate of hits (which needs a DC-coupled pole-zero network), and the column layout.
+The design review is kept in [doc/design_review.rst](doc/design_review.rst) and the
+failures met on the way in [doc/design_notes.rst](doc/design_notes.rst).
 
 ## Model
 
@@ -112,14 +123,17 @@ script each in `layout/`, from the kit's device generators. The input device is 
 interdigitated row of 100 fingers with a dummy at each end in its own guard ring, the
 current mirrors and the shaper's input pair and load are common-centroid, each block's
 MIM units form one array with dummies all round, and Mfp, Mfs and their replicas sit in
-isolated p-wells over deep n-wells (Mfp's on VDDI). Each block has a configuration of
-kind analog (`signoff/khasp_preamp.toml`, `signoff/khasp_shaper.toml`) that holds DRC,
-LVS, extraction and the phase margin of its own loop, on the channel's loop bench with
-that block drawn and the others as schematics.
+isolated p-wells over deep n-wells (Mfp's on VDDI). In the preamplifier the capacitor
+dummies sit on VDDI and a VDDI plate lies under the FB bus, so IN and FB run over VDDI
+rather than VSS. The pole-zero cell, the buffer, the bias block and the injector are
+not drawn yet. Each drawn block has a configuration of kind analog
+(`signoff/khasp_preamp.toml`, `signoff/khasp_shaper.toml`) that holds DRC, LVS,
+extraction and the phase margin of its own loop, on the channel's loop bench with that
+block drawn and the others as schematics.
 
 | Block | Area | Extracted wiring | Verdict |
 |---|---|---|---|
-| khasp_preamp | 30,620 um2 | 1,697 fF | SIGNOFF PASS |
+| khasp_preamp | 30,840 um2 | 1,968 fF | SIGNOFF PASS |
 | khasp_shaper | 5,199 um2 | 527 fF | SIGNOFF PASS |
 
 The areas, wiring and verdicts come from `signoff run signoff/khasp_preamp.toml` and
