@@ -449,7 +449,9 @@ Pipeline write
 
 The write_error row compares the amplitude written into each of two alternating 1 pF
 cells at 40 MHz, read just before the cell's switch opens, with the output into a switch
-held closed. The write bench also prints the change that the switch's own opening makes
+held closed. The clock runs at four phases against the pulse (0, 3.125, 6.25 and 9.375
+ns, so that an opening falls every 3.125 ns of the period), and the row takes the worst
+phase and cell. The write bench also prints the change that the switch's own opening makes
 to the cell (second results table). That change comes from the charge that the switch
 injects as it opens. It depends on the signal and belongs to the design of the
 pipeline's switch, not to the channel.

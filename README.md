@@ -91,7 +91,8 @@ Two project rows are missed and stand in [signoff/pending](signoff/pending), eac
 three attempts in the design notes. The VSS step reads 3,097 to 3,513 e over the corners:
 VREF_SH is 0.34 VDD from a divider between VDD and VSS, so its DC moves by 0.66 of the
 step, and the pipeline cell, the shaper and the buffer return to VSS too. The peaking
-time is met at every corner, but its margin at ff_cold is short of the 0.75 ns wanted.
+time is met at every corner, but its margin at ff_cold and ss_hot is short of the
+0.75 ns wanted.
 The pending list also names what is not built yet: the binary path, the baseline under a
 steady rate of hits (which needs a DC-coupled pole-zero network), and the column layout.
 The design review is kept in [doc/design_review.rst](doc/design_review.rst) and the
