@@ -1,4 +1,4 @@
-KHASP calibration: test charge of 24,000 e from one MIM unit, rising then falling TP
+KHASP calibration: 24,000 e at typical MIM capacitance from one unit, rising then falling TP
 .param cdet=10p electrons=24000
 .param code=8
 .param ramp=1u start=1

@@ -78,7 +78,7 @@ Ports
      - 20 uA into the pin
      - Reference of every bias current. The benches draw it from VDD through a current
        source, so it is counted in the VDD current. It must be constant over
-       temperature and supply.
+       temperature and supply, and its accuracy is given under Operating conditions.
    * - TRIM3..TRIM0
      - static inputs
      - VSS or VDD, set at the pins (1 kOhm in the benches)
@@ -95,8 +95,10 @@ Ports
      - both below about 0.45 V
      - Test-charge levels. The injector's nfets carry them, because at ss and 1.62 V both
        devices of a gate are nearly off near mid-rail. The calibration bench uses a 0.3 V
-       common mode and a 72.5 mV difference for 24,000 e (Cinj is one 5 by 5 um MIM unit,
-       about 53 fF), each level through 1 kOhm.
+       common mode and a 72.5 mV difference, which is 24,000 e at typical capacitance
+       (Cinj is one 5 by 5 um MIM unit, about 53 fF), each level through 1 kOhm. Cinj
+       follows the MIM corner, so the same levels inject more charge at ss and less at
+       ff.
    * - IN
      - analog input
      - DC from 0.51 V (ss_cold) to 1.13 V (ff_hot)
@@ -105,13 +107,17 @@ Ports
        capacitance, referenced to ground.
    * - OUT
      - analog output
-     - baseline from 0.89 V (ff_hot) to 1.14 V (ss_cold)
+     - baseline from 0.89 V (ff_hot) to 1.14 V (ss_cold) at the five corners. At the
+       other crossings of process with the supply and temperature ends it lies beyond
+       this range at both ends, highest with ss at 1.98 V and cold, lowest with ff at
+       1.62 V and hot.
      - Shaped pulse. The load is the pipeline's write switch, nfet_01v8_lvt W = 8 um,
        L = 0.15 um (nf = 2) and pfet_01v8_lvt W = 16 um, L = 0.35 um (nf = 4) with gates
        driven through 100 Ohm, into one 1 pF cap_mim_m3_1 cell (22.2 by 22.2 um).
 
 The IN and OUT levels are the operating points of ``signoff sim signoff/khasp.toml
-vddi_step --samples 0`` before its step, on the extracted core.
+vddi_step --samples 0`` before its step, on the extracted core. OUT's baseline at the
+crossings is the one that the pulse bench of ``make crossed`` prints.
 
 
 Operating conditions
@@ -148,6 +154,16 @@ Operating conditions
      - 0
      - 8
      - 15
+
+The rows are met at 10 pF. The charge gain falls and the peaking time grows with the
+detector capacitance. At 30 pF the gain is below 2 mV per 1,000 e at tt, ss_hot and
+ff_cold, the peaking time is above 25 ns at tt and ss_hot, and the spill-over is above
+40% at ss_hot (``signoff sim signoff/khasp.toml pulse --corner tt,ss_hot,ff_cold
+--samples 0 --at cdet=30p``). The phase margins and the ENC line cover 0 to 30 pF.
+
+The rows are met with IREF at 20 uA. The peaking time follows IREF. With IREF 10% above
+or below 20 uA it leaves 15 to 25 ns at ff_cold and ss_hot at code 8, so IREF must be
+held closer than that, or the trim code set again.
 
 Either supply may come up first, and the start-up bench runs each 10 us ahead of the
 other as well as both together. All rows are judged at five corners, which pair each
@@ -199,10 +215,12 @@ The table below comes from ``signoff run signoff/khasp.toml``. Every transistor 
 is from the extracted core (capacitance only) at trim code 8 and 10 pF, unless the row
 says otherwise. ENC is a .noise estimate. Where a corner has several figures, the
 cell gives their range: both test-charge polarities for main_function, 0 and 30 pF for
-the phase margins, and the 20 mismatch samples for gain_mismatch. The peaking time counts
-from the moment half the strip charge has entered, and a negative spill-over is an
-undershoot 50 ns after the peak. Rows marked project are the project's own additions to
-the specification's rows.
+the phase margins, and the 20 mismatch samples for gain_mismatch. main_function is read
+with the injector levels under Ports, so at the ss and ff corners it is the peak for the
+injector's charge at that corner, not for 24,000 e. The gain row gives the strip-charge
+figure. The peaking time counts from the moment half the strip charge has entered, and
+a negative spill-over is an undershoot 50 ns after the peak. Rows marked project are the
+project's own additions to the specification's rows.
 
 .. include:: datasheet_results.rst
 
@@ -356,10 +374,10 @@ Pile-up
 
 The channel under 24,000 e hits on the 25 ns crossings of 40 MHz, each crossing hit with
 a fixed probability (``make pileup``, seed 1). The plot gives the mean error of the
-sampled peak and the output under a hit at tt. For a positive charge Mfp returns at
-least 380 nA within the preamplifier's range, but for a negative charge its current
-saturates near 50 to 55 nA, so the preamplifier leaves its range for negative charge
-only:
+sampled peak and the output under a hit at tt. The occupancies come from the model,
+whose range is Mfp's DC current and leaves out the preamplifier's own headroom. For a
+negative charge Mfp's current saturates near 50 to 55 nA, and the model takes the
+preamplifier out of its range at:
 
 .. list-table::
    :header-rows: 1
@@ -367,20 +385,23 @@ only:
    * - Corner
      - Negative charge leaves the range at
      - Mean input current there
-   * - tt, ff_cold
-     - 50% occupancy (20 MHz of hits)
-     - 77 nA
    * - ss_cold, ss_hot, ff_hot
      - 30% occupancy (12 MHz of hits)
      - 46 nA
 
-At 20% occupancy (8 MHz, 31 nA) the preamplifier stays in range at every corner, and
-positive charge stays in range up to a hit on every crossing (154 nA). The pulses pile
-up long before that: the pole-zero cell cancels the preamplifier's decay, but the shaper
-is AC-coupled, so a steady rate moves the baseline under the hits, and the sampled peak
-falls by about 1% at 1% occupancy and by 4.8% at 10% (tt, positive charge). The
-pile-up limit of the channel is therefore set by the application's tolerance of that
-error rather than by the preamplifier's range.
+Negative charge leaves the range once the mean input current passes the 50 to 55 nA at
+which Mfp saturates. At 20% occupancy (8 MHz, 31 nA) the preamplifier stays in range for
+negative charge at every corner.
+
+A steady positive input current lowers PRE_OUT into the headroom of the fold cascode,
+which is smallest at ss_cold. There the gain for positive charge falls as the rate
+rises, and at a hit on every crossing the preamplifier is out of its range.
+
+The pulses pile up well below these rates. The pole-zero cell cancels the preamplifier's
+decay, but the shaper is AC-coupled, so a steady rate moves the baseline under the
+hits, and the sampled peak falls by about 1% at 1% occupancy and by 4.8% at 10% (model,
+tt, positive charge). The pile-up limit of the channel is therefore set by the
+application's tolerance of these errors rather than by the preamplifier's range.
 
 
 Supply disturbance

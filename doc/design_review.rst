@@ -19,7 +19,8 @@ KLayout from the GDS of a whole run), the model's fit and its tests, and the cha
 run at tt and ss_cold through cases that no bench held (rows D1 to D11). The plan of the
 binary path was read by first-principles numbers without simulation, and its row B5
 falls on the analog channel. Rows P1 to P6 are the reading of the pole-zero cell and
-the input cascode as built (see after the table).
+the input cascode as built (see after the table). Row H1 comes from the pulse bench at
+ss_cold and tt with a steady current added into IN, on a scratch copy.
 
 The table keeps every finding with its severity, the fix that went into the design, and
 the row or record that now covers it. A failing case keeps the figures that showed it.
@@ -107,7 +108,8 @@ schematics.
      - The model carries Mfp's large-signal current, read from a DC sweep of the
        preamplifier at each corner, and the preamplifier's range.
      - ``make pileup``: negative charge takes the preamplifier out of its range at 30 to
-       50% occupancy, positive charge never (design notes, Records outside CI).
+       50% occupancy, positive charge never in the model (design notes, Records outside
+       CI, and row H1).
    * - R11
      - CI time.
      - moderate
@@ -406,6 +408,12 @@ schematics.
      - None in the schematic. The drawing must keep that well small or give it a quiet
        supply.
      - The cell's drawing (``column_layout`` in signoff/pending).
+   * - H1
+     - A steady +154 nA into IN lowered a 24,000 e peak by 33% at ss_cold, as the fold
+       cascode's drain-source voltage fell to 46 mV. The model misses it.
+     - minor
+     - None. The datasheet states it.
+     - No bench.
 
 Rows P1 to P6 come from one reviewer who had no part in the cell or the input cascode
 and read the specification, the plan, the earlier reviews and a snapshot of the

@@ -73,12 +73,13 @@ class Preamplifier:
 
     The ideal output swing v (from the operating point) obeys Cf dv/dt = i_mfp(v) - i_in,
     where i_mfp(v) is Mfp's large-signal current, read from a DC sweep that forces current
-    into IN. The sweep's ends are the preamplifier's range. 1/Cf is taken for each polarity
-    of the swing, because Mfp's gate-channel charge splits unevenly between its ends as
-    Mfs's does. The output follows v through
-    the loop's rise, a pole tau_rise with a doublet (tau_zero, tau_pole) from the shaper's
-    input, which loads the preamplifier's few-kOhm output. All three scale with the total
-    input capacitance, as the loop's bandwidth and output impedance do.
+    into IN. The sweep's ends are the model's range. They leave out the fold cascode's
+    headroom, because the DC loop holds the sweep with the cascode in triode. 1/Cf is
+    taken for each polarity of the swing, because Mfp's gate-channel charge splits
+    unevenly between its ends as Mfs's does. The output follows v through the loop's rise,
+    a pole tau_rise with a doublet (tau_zero, tau_pole) from the shaper's input, which
+    loads the preamplifier's few-kOhm output. All three scale with the total input
+    capacitance, as the loop's bandwidth and output impedance do.
     """
     charge_gain_negative: float  # V/C, 1/Cf with the loop's charge loss, on a negative swing
     charge_gain_positive: float  # V/C, on a positive swing
