@@ -163,7 +163,9 @@ ff_cold, the peaking time is above 25 ns at tt and ss_hot, and the spill-over is
 
 The rows are met with IREF at 20 uA. The peaking time follows IREF. With IREF 10% above
 or below 20 uA it leaves 15 to 25 ns at ff_cold and ss_hot at code 8, so IREF must be
-held closer than that, or the trim code set again.
+held closer than that, or the trim code set again. This comes from the pulse bench with
+its IREF source set to 18 and 22 uA, run on a scratch copy, because no committed bench
+varies IREF.
 
 Either supply may come up first, and the start-up bench runs each 10 us ahead of the
 other as well as both together. All rows are judged at five corners, which pair each
@@ -395,7 +397,9 @@ negative charge at every corner.
 
 A steady positive input current lowers PRE_OUT into the headroom of the fold cascode,
 which is smallest at ss_cold. There the gain for positive charge falls as the rate
-rises, and at a hit on every crossing the preamplifier is out of its range.
+rises, and at a hit on every crossing the preamplifier is out of its range. This comes
+from the pulse bench with a steady current added into IN, run on a scratch copy (design
+review, row H1).
 
 The pulses pile up well below these rates. The pole-zero cell cancels the preamplifier's
 decay, but the shaper is AC-coupled, so a steady rate moves the baseline under the
